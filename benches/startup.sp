@@ -23,10 +23,10 @@ rinn ins_n inn 1k
 
 * arbitrary charge before the supply ramp: CMFB control nodes towards
 * opposite rails, integrator halves unequal
-.ic v(xdut.xint1.cmc)=1.1 v(xdut.xint2.cmc)=0.05
+.ic v(xdut.xint1.cmc)=1.1 v(xdut.cmc2)=0.05
 .ic v(xdut.v1p)=1.0 v(xdut.v1n)=0.2
 .ic v(outp)=0.15 v(outn)=1.05
-.ic v(xdut.xint1.gp)=0.6 v(xdut.xint2.gn)=0.5
+.ic v(xdut.xint1.gp)=0.6 v(xdut.sum2n)=0.5
 
 .save v(clk) v(outp) v(outn)
 .tran 10n {tstop} 0 uic

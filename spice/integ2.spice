@@ -4,12 +4,16 @@
 * (the OTA's inverting input), half n drives outn and sums at gn.
 * CF2 samples v1 in p1, CB2 and CF3 read outp/inp in p2, and CF3's input
 * plate floats in p1 so that its charge never reaches Ch2.
-.subckt integ2 v1p v1n inp inn outp outn p1 p1b p2 p2b p1d p1db p2d p2db
-+ rst rstb bp bpc bnc bref vocm vicm vdd vss
+*
+* The level above joins otap to outp, otan to outn and cmo to cmc.  Both
+* loops open at these port pairs in the stability bench, and the summing
+* nodes gp and gn are ports so that it can hold them.
+.subckt integ2 v1p v1n inp inn outp outn otap otan cmo cmc gp gn
++ p1 p1b p2 p2b p1d p1db p2d p2db rst rstb bp bpc bnc bref vocm vicm vdd vss
 
 * amplifier and common-mode loop
-xota gn gp outp outn cmc bp bpc bnc vdd vss ota
-xcmfb outp outn cmc vocm bref p1 p1b p2 p2b vdd vss cmfb
+xota gn gp otap otan cmc bp bpc bnc vdd vss ota
+xcmfb otap otan cmo vocm bref p1 p1b p2 p2b vdd vss cmfb
 
 * capacitors
 xcap gs2p outp gs2n outn gp cb2p gn cb2n gp cf2p gn cf2n gp cf3p gn cf3n

@@ -15,8 +15,8 @@ xbias iref bp bpc bnc bref vocm vicm vdd vss bias
 * integrators
 xint1 inp inn outp outn v1p v1n p1 p1b p2 p2b p1d p1db p2d p2db
 + rst rstb bp bpc bnc bref vocm vicm vdd vss integ1
-xint2 v1p v1n inp inn outp outn p1 p1b p2 p2b p1d p1db p2d p2db
-+ rst rstb bp bpc bnc bref vocm vicm vdd vss integ2
+xint2 v1p v1n inp inn outp outn outp outn cmc2 cmc2 sum2p sum2n
++ p1 p1b p2 p2b p1d p1db p2d p2db rst rstb bp bpc bnc bref vocm vicm vdd vss integ2
 
 * wire-load estimates on the phase and bias lines
 cwp1 p1 vss 40f
