@@ -3,7 +3,7 @@
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set)
 endif
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -68,3 +68,6 @@ logic-smoke: rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
 	@mkdir -p $(SMOKE_DIR)
 	iverilog -g2012 -Wall -Wno-timescale -o $(SMOKE_DIR)/notch_ctrl_tb.vvp rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
 	vvp -n $(SMOKE_DIR)/notch_ctrl_tb.vvp
+
+# layout, crossings and rule checks
+include $(wildcard mk/*.mk)
