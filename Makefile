@@ -13,7 +13,7 @@ CONFIG   := signoff/notch.toml
 
 .PHONY: all netlists synth typ test check-generated clean
 
-all: netlists synth
+all: netlists synth cosim
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # whole filter at typical: fp, fz, Qp, Hp and the rest of the filter bench
 typ: all
 	signoff sim $(CONFIG) filter --corner tt --samples 0
+
+# whole filter at every corner and over the mismatch samples, recorded in
+# doc/corners.rst
+CORNERS_DIR := $(BUILD)/corners
+
+.PHONY: corners
+corners: all
+	@mkdir -p $(CORNERS_DIR)
+	signoff sim $(CONFIG) filter $(if $(SIM_CORES),-j $(SIM_CORES)) --out $(CORNERS_DIR)/runs > $(CORNERS_DIR)/sim.log 2>&1; status=$$?; cat $(CORNERS_DIR)/sim.log; exit $$status
+	tclsh scripts/corners.tcl $(CORNERS_DIR)/sim.log doc/corners.rst "make corners"
 
 # product-code tests, the logic smoke bench and the generated schematics
 test: all
@@ -50,7 +60,7 @@ clean:
 SYNTH_DIR := $(BUILD)/synth
 SMOKE_DIR := $(BUILD)/logic-smoke
 
-.PHONY: logic-smoke
+.PHONY: logic-smoke cosim
 
 synth: $(SYNTH_DIR)/notch_ctrl.spice
 
@@ -63,11 +73,42 @@ $(SYNTH_DIR)/notch_ctrl.v: rtl/notch_ctrl.sv scripts/synth.tcl
 $(SYNTH_DIR)/notch_ctrl.spice: $(SYNTH_DIR)/notch_ctrl.v scripts/v2spice.tcl
 	tclsh scripts/v2spice.tcl $< $@
 
-# run the RTL testbench
-logic-smoke: rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
+# compile the gate netlist with the kit's cell models for ngspice's d_cosim
+COSIM_DIR := $(BUILD)/cosim
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+cosim: $(COSIM_DIR)/notch_ctrl.vvp
+
+$(COSIM_DIR)/timescale.v:
+	@mkdir -p $(COSIM_DIR)
+	echo '`timescale 1ns / 1ps' > $@
+
+$(COSIM_DIR)/notch_ctrl.vvp: $(COSIM_DIR)/timescale.v $(SYNTH_DIR)/notch_ctrl.v
+	iverilog -g2012 -s notch_ctrl -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	@test -s $@
+
+# run the testbench on the RTL and on the netlist, which must agree period for period
+logic-smoke: rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv $(SYNTH_DIR)/notch_ctrl.v
 	@mkdir -p $(SMOKE_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(SMOKE_DIR)/notch_ctrl_tb.vvp rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
-	vvp -n $(SMOKE_DIR)/notch_ctrl_tb.vvp
+	iverilog -g2012 -Wall -Wno-timescale -o $(SMOKE_DIR)/rtl.vvp rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
+	vvp -n $(SMOKE_DIR)/rtl.vvp +trace=$(SMOKE_DIR)/rtl.trace
+	iverilog -g2012 -Wno-timescale -s notch_ctrl_tb -o $(SMOKE_DIR)/netlist.vvp tests/notch_ctrl_tb.sv $(SYNTH_DIR)/notch_ctrl.v $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	vvp -n $(SMOKE_DIR)/netlist.vvp +trace=$(SMOKE_DIR)/netlist.trace
+	@test -s $(SMOKE_DIR)/rtl.trace
+	cmp $(SMOKE_DIR)/rtl.trace $(SMOKE_DIR)/netlist.trace
+	@echo "logic-smoke: RTL and netlist agree over $$(wc -l < $(SMOKE_DIR)/rtl.trace) periods"
 
 # layout, crossings and rule checks
 include $(wildcard mk/*.mk)
+
+# Record that the logic on transistors stops ngspice in the filter deck
+# (outside CI).  The run is expected to end early with "timestep too small".
+CTRL_STOP_DIR := $(BUILD)/ctrl-transistors
+
+.PHONY: ctrl-transistors
+ctrl-transistors: netlists $(SYNTH_DIR)/notch_ctrl.spice
+	@mkdir -p $(CTRL_STOP_DIR)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(CTRL_STOP_DIR)/
+	printf 'set norefvalue\nset num_threads=1\n' >> $(CTRL_STOP_DIR)/.spiceinit
+	cd $(CTRL_STOP_DIR) && ngspice -b $(CURDIR)/benches/ctrl_transistors.sp > run.log 2>&1; echo "ngspice exit code $$?"
+	@grep -iE 'timestep too small|simulation\(s\) aborted|redefinition' $(CTRL_STOP_DIR)/run.log || tail -5 $(CTRL_STOP_DIR)/run.log

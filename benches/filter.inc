@@ -16,7 +16,8 @@ rinp ins_p inp 1k
 rinn ins_n inn 1k
 
 .save v(clk) v(outp) v(outn) v(inp) v(inn) i(vdd)
-.tran 10n {tstop} {timp - 12*tclk} uic
+.save v(xdut.run) v(xdut.rst) v(xdut.xctrl.urun) v(xdut.xctrl.urst) v(xdut.xctrl.urst_n) v(xdut.xctrl.uready)
+.tran 10n {tstop} 0 uic
 
 .control
 run
@@ -27,6 +28,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata filter.dat clkv vod vin
 echo "record_tstop = $&tstop"
+
+* logic: no unknown output, periods from run to the release
+let unknown = vecmax(v(xdut.xctrl.urun)) + vecmax(v(xdut.xctrl.urst)) + vecmax(v(xdut.xctrl.urst_n)) + vecmax(v(xdut.xctrl.uready))
+if unknown > 0.5
+  echo "error: a notch_ctrl output went unknown"
+end
+meas tran t_run when v(xdut.run)=$&vhalf rise=1
+meas tran t_release when v(xdut.rst)=$&vhalf fall=1
+let release_periods = (t_release - t_run)/tclk
+echo "release_periods = $&release_periods"
 
 * supply current over whole periods of the tail
 let tfrom = timp + 2*tclk

@@ -1,9 +1,11 @@
 * Whole-filter harness: supply, reference, clock, enable, device and load
 
 .include ../spice/notch.spice
+.include ctrl_gates.inc
 
 .param tclk = 800n
 .csparam tclk = {tclk}
+.csparam vhalf = {vdd/2}
 
 * supply and reference current
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -13,7 +15,7 @@ rref vdd iref 100meg
 * clock through 100 ohm, from the first whole period after the supply is
 * up: high (p2) in the first half of each period
 .param tclkon = {tclk*ceil(tramp/tclk + 1)}
-vclk clks 0 pulse(0 {vdd} {tclkon} 1n 1n {duty*tclk - 1n} {tclk})
+vclk clks 0 pulse(0 {vdd} {tclkon} {tedge} {tedge} {duty*tclk - tedge} {tclk})
 rclk clks clk 100
 
 ren ens en 100

@@ -1,6 +1,6 @@
 startup: supply ramp with en low, enable, then re-enable at a tone peak
 
-.param tramp = 5u ten = 8u duty = 0.5
+.param tramp = 5u ten = 8u duty = 0.5 tedge = 1n
 .include harness.inc
 
 * en rises 0.3 periods after ten, off the clock edges, falls at the peak
@@ -13,6 +13,7 @@ startup: supply ramp with en low, enable, then re-enable at a tone peak
 .csparam tstop = {tstop}
 .csparam ten = {ten + 0.3*tclk}
 .csparam ten2 = {ten2 + 0.3*tclk}
+.csparam ttone = {ttone}
 .param pk = 0.1925
 ven ens 0 pwl(0 0 {ten + 0.3*tclk} 0 {ten + 0.3*tclk + 2n} {vdd} {tdrop} {vdd} {tdrop + 2n} 0 {ten2 + 0.3*tclk} 0 {ten2 + 0.3*tclk + 2n} {vdd})
 
@@ -29,6 +30,7 @@ rinn ins_n inn 1k
 .ic v(xdut.xint1.gp)=0.6 v(xdut.sum2n)=0.5
 
 .save v(clk) v(outp) v(outn)
+.save v(xdut.run) v(xdut.rst) v(xdut.xctrl.urun) v(xdut.xctrl.urst) v(xdut.xctrl.urst_n) v(xdut.xctrl.uready)
 .tran 10n {tstop} 0 uic
 
 .control
@@ -42,5 +44,16 @@ wrdata startup.dat clkv vod vcm
 echo "record_tstop = $&tstop"
 echo "enable_first = $&ten"
 echo "enable_again = $&ten2"
+echo "tone_start = $&ttone"
+
+* logic: no unknown output, periods from run to the release
+let unknown = vecmax(v(xdut.xctrl.urun)) + vecmax(v(xdut.xctrl.urst)) + vecmax(v(xdut.xctrl.urst_n)) + vecmax(v(xdut.xctrl.uready))
+if unknown > 0.5
+  echo "error: a notch_ctrl output went unknown"
+end
+meas tran t_run when v(xdut.run)=$&vhalf rise=1
+meas tran t_release when v(xdut.rst)=$&vhalf fall=1
+let release_periods = (t_release - t_run)/tclk
+echo "release_periods = $&release_periods"
 .endc
 .end

@@ -13,11 +13,12 @@ fit::main {
     set samples [fit::sample $record]
     fit::check_end $record $tstop [dict get $samples period]
 
-    # settle from the first enable and from the re-enable
+    # settle from the first enable until the tone starts, and from the re-enable
     set first [fit::log_value $log enable_first]
+    set tone [fit::log_value $log tone_start]
     set again [fit::log_value $log enable_again]
     set bands [list [dict get $settings vod-band] [dict get $settings cm-band]]
-    lassign [fit::settle $samples $first $again {*}$bands] first_us
+    lassign [fit::settle $samples $first $tone {*}$bands] first_us
     lassign [fit::settle $samples $again $tstop {*}$bands] again_us cm
     list settle_us [expr {max($first_us, $again_us)}] \
         settle_first_us $first_us settle_reenable_us $again_us vocm_out_v $cm

@@ -1,6 +1,6 @@
 tone: 100 kHz tone and 250 kHz ripple through the whole filter
 
-.param tramp = 1u ten = 3.2u duty = 0.5
+.param tramp = 1u ten = 3.2u duty = 0.5 tedge = 1n
 .include harness.inc
 
 * 30 mVpp at 100 kHz and 0.4 Vpp at 250 kHz, differential, after 4 tau
@@ -21,8 +21,9 @@ vrn ins_n tn sin(0 -0.1 250k {ttone})
 rinp ins_p inp 1k
 rinn ins_n inn 1k
 
-.save v(clk) v(outp) v(outn) v(inp) v(inn)
-.tran 10n {tstop} {twindow - 4*tclk} uic
+.save v(clk) v(outp) v(outn) v(inp) v(inn) v(ready)
+.save v(xdut.run) v(xdut.rst) v(xdut.xctrl.urun) v(xdut.xctrl.urst) v(xdut.xctrl.urst_n) v(xdut.xctrl.uready)
+.tran 10n {tstop} 0 uic
 
 .control
 run
@@ -34,5 +35,18 @@ set wr_vecnames
 wrdata tone.dat clkv vod vin
 echo "record_tstop = $&tstop"
 echo "window_start = $&twindow"
+
+* logic: no unknown output, periods from run to the release
+let unknown = vecmax(v(xdut.xctrl.urun)) + vecmax(v(xdut.xctrl.urst)) + vecmax(v(xdut.xctrl.urst_n)) + vecmax(v(xdut.xctrl.uready))
+if unknown > 0.5
+  echo "error: a notch_ctrl output went unknown"
+end
+meas tran t_run when v(xdut.run)=$&vhalf rise=1
+meas tran t_release when v(xdut.rst)=$&vhalf fall=1
+let release_periods = (t_release - t_run)/tclk
+echo "release_periods = $&release_periods"
+meas tran t_ready when v(ready)=$&vhalf rise=1
+let ready_periods = (t_ready - t_release)/tclk
+echo "ready_periods = $&ready_periods"
 .endc
 .end

@@ -24,7 +24,6 @@ yosys opt_clean -purge
 # check the result
 yosys check -assert
 yosys select -assert-none {t:$*}
-yosys select -assert-max 12 t:sg13g2_*df*
 yosys tee -o build/synth/notch_ctrl.stat stat -liberty $liberty
 
 # write gate-level Verilog

@@ -5,8 +5,13 @@
 
 .subckt notch inp inn outp outn clk en iref ready vdd vss
 
-* control and clocks
-xctrl clk en run rst rstb ready vdd vss notch_ctrl
+* control, buffered onto the clock generator, the reset switches and the pin
+* The x2 buffers drive about 100 fF of reset-switch gates in under 1 ns.
+xctrl clk en run_q rst_q rstb_q ready_q vdd vss notch_ctrl
+xbrun run run_q vdd vss sg13g2_buf_2
+xbrst rst rst_q vdd vss sg13g2_buf_2
+xbrstb rstb rstb_q vdd vss sg13g2_buf_2
+xbready ready ready_q vdd vss sg13g2_buf_2
 xclk clk run p1 p1b p2 p2b p1d p1db p2d p2db vdd vss clkgen
 
 * bias and references

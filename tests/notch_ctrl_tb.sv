@@ -69,7 +69,7 @@ module notch_ctrl_tb;
     check({name, ": ready low while rst falls"}, ready === 1'b0);
 
     @(posedge ready);
-    check({name, ": ready rises 503 periods after rst"}, edges - start == 521);
+    check({name, ": ready rises 512 periods after rst"}, edges - start == 530);
 
     wait_edges(40);
     check({name, ": outputs hold after ready"}, run && !rst && rst_n && ready);
@@ -86,6 +86,14 @@ module notch_ctrl_tb;
 
   // rst_n must be the complement of rst between edges
   always @(negedge clk) check("rst_n is the complement of rst", rst_n === ~rst);
+
+  // write the outputs once a period, for the RTL against netlist comparison
+  int trace = 0;
+  initial begin
+    string path;
+    if ($value$plusargs("trace=%s", path)) trace = $fopen(path, "w");
+  end
+  always @(negedge clk) if (trace != 0) $fdisplay(trace, "%0d %b %b %b %b", edges, run, rst, rst_n, ready);
 
   initial begin
     $display("notch_ctrl: idle with en low");

@@ -1,0 +1,21 @@
+* notch_ctrl at gate level
+
+* The kit's cells on transistors stop ngspice in long transients (the gate
+* current terms of its MOS model), so the synthesised netlist runs in Icarus
+* with the kit's Verilog cell models.  clk and en cross at one threshold,
+* vdd/2, because a band between two thresholds posts an unknown level that
+* the kit's flip-flop primitives latch.  The logic's outputs reach the
+* filter through the kit's buffer cells on transistors (spice/notch.spice).
+.subckt notch_ctrl clk en run rst rst_n ready vdd vss
+ain [clk en] [dclk den] ctrl_in
+actrl [dclk den] [drun drst drst_n dready] ctrl_gates
+aout [drun drst drst_n dready] [run rst rst_n ready] ctrl_out
+
+* flag an unknown output: 1 V while any output is unknown, else 0 V
+awatch [drun drst drst_n dready] [urun urst urst_n uready] ctrl_watch
+.ends notch_ctrl
+
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)
+.model ctrl_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/notch_ctrl.vvp"]
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1e-10 t_fall=1e-10)
+.model ctrl_watch dac_bridge(out_low=0 out_high=0 out_undef=1 t_rise=1e-10 t_fall=1e-10)

@@ -1,0 +1,29 @@
+ctrl_transistors: filter deck with notch_ctrl on the kit's transistor cells
+
+* Not a bench of the configuration.  It keeps the case that moved the logic
+* to gate level: with the synthesised cells on transistors in the filter
+* deck, ngspice stops with "timestep too small" within the first 40 us at tt.
+* The transistor notch_ctrl is read first, so it takes the place of the
+* gate-level one that harness.inc brings (ngspice keeps the first
+* definition of a subcircuit).
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../build/synth/notch_ctrl.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/clkgen.spice
+.include ../build/xschem/sw_vg.spice
+.include ../build/xschem/tg_out.spice
+.include ../build/xschem/carray1.spice
+.include ../build/xschem/carray2.spice
+.param vdd = 1.2
+.temp 27
+
+.param tramp = 1u ten = 3.2u duty = 0.5 shift = 0 tedge = 1n
+.include harness.inc
+.include filter.inc
+.end
