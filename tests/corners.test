@@ -18,33 +18,33 @@ proc write_log {name text} {
 }
 
 test read-runs "every filter run is read, other lines are passed over" -body {
-    set runs [corners::read_log [file join $cases corners_run.log]]
+    set runs [corners::read_log [file join $cases corners_run.txt]]
     list [dict keys $runs] [dict get $runs fast_hot qp]
 } -result {{tt slow_cold fast_hot {tt sample 1} {tt sample 2}} 30.40}
 
 test split-runs "samples are kept apart from corners" -body {
-    set runs [corners::read_log [file join $cases corners_run.log]]
+    set runs [corners::read_log [file join $cases corners_run.txt]]
     corners::split_runs $runs
 } -result {{tt slow_cold fast_hot} {{tt sample 1} {tt sample 2}}}
 
 # The corners put the largest Qp last and the largest fp in the middle,
 # so a spread that takes the first or last run as its extreme fails.
 test spread-corners "least, greatest, mean and sigma over the corners" -body {
-    set runs [corners::read_log [file join $cases corners_run.log]]
+    set runs [corners::read_log [file join $cases corners_run.txt]]
     lassign [corners::spread $runs {tt slow_cold fast_hot} fp_khz] least greatest mean sigma
     lassign [corners::spread $runs {tt slow_cold fast_hot} qp] qleast qgreatest
     list $least $greatest [format %.4f $mean] [format %.4f $sigma] $qleast $qgreatest
 } -result {99.70 100.10 99.9000 0.2000 29.90 30.40}
 
 test spread-order "the extremes do not depend on the order of the runs" -body {
-    set runs [corners::read_log [file join $cases corners_run.log]]
+    set runs [corners::read_log [file join $cases corners_run.txt]]
     set forward [corners::spread $runs {{tt sample 1} {tt sample 2}} fp_khz]
     set backward [corners::spread $runs {{tt sample 2} {tt sample 1}} fp_khz]
     list [lrange $forward 0 1] [expr {$forward eq $backward}]
 } -result {{99.80 100.00} 1}
 
 test report-tables "the record lists every run and both spreads" -body {
-    set runs [corners::read_log [file join $cases corners_run.log]]
+    set runs [corners::read_log [file join $cases corners_run.txt]]
     lassign [corners::report $runs] text corner_count sample_count
     list $corner_count $sample_count [regexp {mismatch, sigma} $text] [regexp {     - 82.4} $text]
 } -result {3 2 1 1}
