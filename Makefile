@@ -37,7 +37,7 @@ CORNERS_DIR := $(BUILD)/corners
 corners: all
 	@mkdir -p $(CORNERS_DIR)
 	signoff sim $(CONFIG) filter $(if $(SIM_CORES),-j $(SIM_CORES)) --out $(CORNERS_DIR)/runs > $(CORNERS_DIR)/sim.log 2>&1; status=$$?; cat $(CORNERS_DIR)/sim.log; exit $$status
-	tclsh scripts/corners.tcl $(CORNERS_DIR)/sim.log doc/corners.rst "make corners"
+	tclsh scripts/corners.tcl $(CORNERS_DIR)/runs/spec/filter doc/corners.rst "make corners"
 
 # product-code tests, the logic smoke bench and the generated schematics
 test: all

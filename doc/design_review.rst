@@ -33,8 +33,8 @@ from the second reading of the plan are listed after them.
        in p1, where each is valid. The refinement is taken from per-phase
        charge equations of this switching (``doc/integrators.rst``).
      - ``filter_half`` repeats ``filter`` with the impulse half a period
-       later. Its rows wait, like the filter rows, until the whole-filter
-       decks run with the logic (``signoff/pending``, key ``filter_half``).
+       later and holds it to the project rows ``fz_half`` and
+       ``notch_half`` at every corner. ``tone`` at every corner.
    * - DR3
      - Floating summing and CMFB nodes make a plain .op of the AC benches
        meaningless.
@@ -48,12 +48,13 @@ from the second reading of the plan are listed after them.
        simulated period, so records and CI time must be sized from a
        measurement.
      - high
-     - One period timed before the records were sized; the impulse is
-       applied once the common mode has settled, not after ``ready``;
-       ``notch_ctrl`` has at most 12 flip-flops; the fault is aimed at a
-       short bench.
-     - Costs of one period in the README (tt only; slow_cold not yet) and
-       the wall time of the whole CI run.
+     - One period timed before the records were sized, and the impulse is
+       applied once the common mode has settled, not after ``ready``. The
+       logic now runs at gate level in the whole-filter decks (DR13), so
+       its cost is that of the Icarus simulation and the cap of 12
+       flip-flops is dropped (DR17). The fault is aimed at a short bench.
+     - The cost of one period at each corner and the wall time of the
+       whole CI run, in the README.
    * - DR5
      - A plain recursion fit is biased by offset and noise (1 mV turns
        Qp = 30 into 27.6) and fits a truncated record.
@@ -84,7 +85,9 @@ from the second reading of the plan are listed after them.
      - ``en`` low clears every flip-flop asynchronously and forces every
        phase low; release is synchronous.
      - ``make logic-smoke`` with clk held high and held low while ``en``
-       falls; ``startup`` ramps the supply with ``en`` low.
+       falls, on the RTL and on the synthesised netlist, whose outputs must
+       agree period for period; ``startup`` ramps the supply with ``en``
+       low.
    * - DR9
      - The transmission gates are weakest near vocm at slow_cold.
      - medium
@@ -109,6 +112,70 @@ from the second reading of the plan are listed after them.
      - Every switched capacitor and both OTAs counted; the stretch row
        stays printed with its best figure.
      - ``noise`` prints each source's share.
+
+Review of the gate-level logic and the drawn integrator
+-------------------------------------------------------
+
+The logic moved to gate level in the whole-filter decks, the sequencer
+became synchronous, and integrator 2 is drawn. These findings come from
+reading that change against the specification. DR13 was also seen in a
+simulation of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR13
+     - adc_bridge with two thresholds posts an unknown level while clk
+       crosses the band between them. The kit's flip-flop primitives latch
+       it, dac_bridge drives vdd/2, and the buffers hold both reset gates
+       half on. The start-up deck released the integrators after one
+       period, with its outputs shorted through the reset gate.
+     - high
+     - One threshold at vdd/2 (``benches/ctrl_gates.inc``). A second
+       dac_bridge flags any unknown output, and each whole-filter deck
+       stops with an error when it sees one.
+     - Project rows ``release_filter``, ``release_filter_half``,
+       ``release_tone``, ``release_startup`` (16 periods) and
+       ``ready_tone`` (512 periods) at every corner. ``filter_half`` drives
+       clk with 5 ns edges.
+   * - DR14
+     - With the CMFB inside the drawn cell, a break at the OTA outputs
+       does not open the common-mode loop, and the summing nodes have no
+       port for the stability bench's DC paths.
+     - medium
+     - ``integ2`` has the OTA outputs beside the array outputs, the CMFB
+       output beside the OTA's common-mode input, and the summing nodes as
+       ports. The level above joins them.
+     - ``stb2`` instantiates ``integ2`` and opens both loops at these
+       ports (``doc/notes_loops.md``).
+   * - DR15
+     - An LU.b check that measures the distance to the nearest tie passes
+       a 45 um N+ strip with a tie at one end.
+     - low
+     - The rule script grows the ties by 20 um and requires no N+ outside
+       a well beyond them.
+     - ``tests/rules.test``: the strip with its tie at either end fails.
+   * - DR16
+     - ``signoff/integ2.toml`` fails its lock check while no
+       ``integ2.limits.toml`` is locked.
+     - low
+     - The locked ``integ2.limits.toml`` is copied with the rest of the
+       lock.
+     - ``signoff lock`` and the lock item of each run.
+   * - DR17
+     - A sequencer with separate release and ready counts needs at least
+       13 flip-flops, more than the cap of 12 from DR4.
+     - low
+     - The cap is dropped. ``notch_ctrl`` has 15 flip-flops: two for the
+       synchroniser, a 10-bit counter, and one each for ``rst``,
+       ``rst_n`` and ``ready``.
+     - The cost of one period at each corner, in the README.
 
 Second reading
 --------------

@@ -11,45 +11,66 @@ proc corners::fail {message} {
     error "corners: $message"
 }
 
-# Read the runs that signoff sim printed, one line a run:
-# "filter WHERE: name=value, name=value, ..."
-proc corners::read_log {path} {
+# Read one run folder: the figures are "name = number" lines of the deck's
+# log (run.log) and of its post script's (post.log)
+proc corners::read_run {folder} {
     variable figures
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    set where [file tail $folder]
+    set run [dict create]
+    foreach name {run.log post.log} {
+        set path [file join $folder $name]
+        if {![file readable $path]} {
+            fail "$where has no $name"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text "\n"] {
+            if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> figure value]} {
+                continue
+            }
+            if {$figure ni $figures} {
+                continue
+            }
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+                fail "$figure of $where is '$value'"
+            }
+            dict set run $figure $value
+        }
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    foreach figure $figures {
+        if {![dict exists $run $figure]} {
+            fail "$where has no $figure"
+        }
+    }
+    return $run
+}
 
-    set runs {}
-    foreach line [split $text "\n"] {
-        if {![regexp {^filter ([^:]+): (.*)$} $line -> where values]} {
-            continue
-        }
-        set run [dict create]
-        foreach pair [split $values ","] {
-            set pair [string trim $pair]
-            if {![regexp {^(\w+)=(\S+)$} $pair -> name value] || ![string is double -strict $value]} {
-                fail "unparsed figure '$pair' of $where"
-            }
-            if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                fail "$name of $where is $value"
-            }
-            dict set run $name $value
-        }
-        foreach name $figures {
-            if {![dict exists $run $name]} {
-                fail "$where has no $name"
-            }
-        }
-        if {[dict exists $runs $where]} {
-            fail "$where appears twice"
-        }
-        dict set runs $where $run
+# Read every run folder of the filter bench, corners first, then samples
+# in their order
+proc corners::read_runs {folder} {
+    if {![file isdirectory $folder]} {
+        fail "no run folder $folder"
     }
-    if {[dict size $runs] == 0} {
-        fail "$path holds no filter run"
+    set names [lsort -dictionary [lmap path [glob -nocomplain -type d -directory $folder *] {file tail $path}]]
+    if {[llength $names] == 0} {
+        fail "$folder holds no filter run"
+    }
+    set ordered {}
+    foreach corner {tt slow_cold fast_hot} {
+        if {$corner in $names} {
+            lappend ordered $corner
+        }
+    }
+    foreach name $names {
+        if {$name ni $ordered} {
+            lappend ordered $name
+        }
+    }
+    set runs [dict create]
+    foreach name $ordered {
+        dict set runs $name [read_run [file join $folder $name]]
     }
     return $runs
 }
@@ -59,7 +80,7 @@ proc corners::split_runs {runs} {
     set corners {}
     set samples {}
     foreach where [dict keys $runs] {
-        if {[regexp {sample} $where]} {
+        if {[regexp {_sample_} $where]} {
             lappend samples $where
         } else {
             lappend corners $where
@@ -85,22 +106,37 @@ proc corners::spread {runs names figure} {
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] $mean $sigma
 }
 
-proc corners::row {cells} {
-    set lines "   * - [lindex $cells 0]\n"
-    foreach cell [lrange $cells 1 end] {
-        append lines "     - $cell\n"
-    }
-    return $lines
-}
-
+# Write an RST simple table with a title line above it
 proc corners::table {title rows} {
     variable headings
-    set text ".. list-table:: $title\n   :header-rows: 1\n\n"
-    append text [row [list run {*}$headings]]
-    foreach cells $rows {
-        append text [row $cells]
+    set all [linsert $rows 0 [list run {*}$headings]]
+    set widths {}
+    foreach column [lindex $all 0] {
+        lappend widths 0
     }
-    return $text
+    foreach cells $all {
+        set index 0
+        foreach cell $cells {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list "$title:" "" $rule]
+    set index 0
+    foreach cells $all {
+        set padded {}
+        foreach cell $cells width $widths {
+            lappend padded [format "%-*s" $width $cell]
+        }
+        lappend lines [string trimright [join $padded "  "]]
+        if {$index == 0} {
+            lappend lines $rule
+        }
+        incr index
+    }
+    lappend lines $rule
+    return "[join $lines \n]\n"
 }
 
 # Write the record
@@ -138,16 +174,16 @@ proc corners::report {runs} {
 
 proc corners::main {arguments} {
     if {[llength $arguments] != 3} {
-        fail "usage: corners.tcl LOG OUTPUT COMMAND"
+        fail "usage: corners.tcl RUNS OUTPUT COMMAND"
     }
-    lassign $arguments log output command
-    puts "corners: reading $log"
-    set runs [read_log $log]
+    lassign $arguments folder output command
+    puts "corners: reading $folder"
+    set runs [read_runs $folder]
     lassign [report $runs] tables corner_count sample_count
     puts "corners: $corner_count corners and $sample_count mismatch samples"
 
     set text "Corners and mismatch\n====================\n\n"
-    append text "This file is generated by scripts/corners.tcl from the log of\n"
+    append text "This file is generated by scripts/corners.tcl from the runs of\n"
     append text "``$command``. Every figure comes from the schematic: the whole\n"
     append text "filter on transistors, with the logic at gate level, fitted by\n"
     append text "``benches/filter_post.tcl``. The mismatch samples are drawn at tt\n"

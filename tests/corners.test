@@ -6,67 +6,82 @@ configure -verbose {pass error} {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts corners.tcl]
-set cases [file join $root tests cases]
 set scratch [makeDirectory corners_scratch]
 
-proc write_log {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
+# Lay out run folders from the case file, leaving out the lines that match skip
+proc lay_runs {name {skip ""} {change {}}} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    set channel [open [file join $::root tests cases corners_run.txt] r]
+    set text [read $channel]
     close $channel
-    return $path
+    foreach line [split $text "\n"] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$skip ne "" && [string match $skip $line]} continue
+        set line [string map $change $line]
+        regexp {^(\S+) (\S+) (.*)$} $line -> where log content
+        file mkdir [file join $folder $where]
+        set out [open [file join $folder $where $log] a]
+        puts $out $content
+        close $out
+    }
+    return $folder
 }
 
-test read-runs "every filter run is read, other lines are passed over" -body {
-    set runs [corners::read_log [file join $cases corners_run.txt]]
-    list [dict keys $runs] [dict get $runs fast_hot qp]
-} -result {{tt slow_cold fast_hot {tt sample 1} {tt sample 2}} 30.40}
+test read-runs "every run folder is read, corners first" -body {
+    set runs [corners::read_runs [lay_runs all]]
+    list [dict keys $runs] [dict get $runs fast_hot qp] [dict get $runs slow_cold release_periods]
+} -result {{tt slow_cold fast_hot tt_sample_1 tt_sample_2} 30.40 16}
 
 test split-runs "samples are kept apart from corners" -body {
-    set runs [corners::read_log [file join $cases corners_run.txt]]
-    corners::split_runs $runs
-} -result {{tt slow_cold fast_hot} {{tt sample 1} {tt sample 2}}}
+    corners::split_runs [corners::read_runs [lay_runs all]]
+} -result {{tt slow_cold fast_hot} {tt_sample_1 tt_sample_2}}
 
 # The corners put the largest Qp last and the largest fp in the middle,
 # so a spread that takes the first or last run as its extreme fails.
 test spread-corners "least, greatest, mean and sigma over the corners" -body {
-    set runs [corners::read_log [file join $cases corners_run.txt]]
+    set runs [corners::read_runs [lay_runs all]]
     lassign [corners::spread $runs {tt slow_cold fast_hot} fp_khz] least greatest mean sigma
     lassign [corners::spread $runs {tt slow_cold fast_hot} qp] qleast qgreatest
     list $least $greatest [format %.4f $mean] [format %.4f $sigma] $qleast $qgreatest
 } -result {99.70 100.10 99.9000 0.2000 29.90 30.40}
 
 test spread-order "the extremes do not depend on the order of the runs" -body {
-    set runs [corners::read_log [file join $cases corners_run.txt]]
-    set forward [corners::spread $runs {{tt sample 1} {tt sample 2}} fp_khz]
-    set backward [corners::spread $runs {{tt sample 2} {tt sample 1}} fp_khz]
+    set runs [corners::read_runs [lay_runs all]]
+    set forward [corners::spread $runs {tt_sample_1 tt_sample_2} fp_khz]
+    set backward [corners::spread $runs {tt_sample_2 tt_sample_1} fp_khz]
     list [lrange $forward 0 1] [expr {$forward eq $backward}]
 } -result {{99.80 100.00} 1}
 
 test report-tables "the record lists every run and both spreads" -body {
-    set runs [corners::read_log [file join $cases corners_run.txt]]
-    lassign [corners::report $runs] text corner_count sample_count
-    list $corner_count $sample_count [regexp {mismatch, sigma} $text] [regexp {     - 82.4} $text]
+    lassign [corners::report [corners::read_runs [lay_runs all]]] text corner_count sample_count
+    list $corner_count $sample_count [regexp {mismatch, sigma} $text] [regexp {  82.4  } $text]
 } -result {3 2 1 1}
 
-test missing-log "a missing log fails" -body {
-    corners::read_log [file join $scratch nothing.log]
-} -returnCodes error -match glob -result {corners: cannot read *}
+test missing-folder "a missing run folder fails" -body {
+    corners::read_runs [file join $scratch nothing]
+} -returnCodes error -match glob -result {corners: no run folder *}
 
-test empty-log "a log without filter runs fails" -body {
-    corners::read_log [write_log empty.log "row fp, met\n"]
-} -returnCodes error -result "corners: [file join $scratch empty.log] holds no filter run"
+test empty-folder "a folder without runs fails" -body {
+    set folder [file join $scratch empty]
+    file mkdir $folder
+    corners::read_runs $folder
+} -returnCodes error -match glob -result {corners: * holds no filter run}
 
-test garbled-figure "an unparsed figure fails" -body {
-    corners::read_log [write_log garbled.log "filter tt: fp_khz=99.9, qp=thirty, fz_khz=249\n"]
-} -returnCodes error -result {corners: unparsed figure 'qp=thirty' of tt}
+test missing-post "a run whose post script left no log fails" -body {
+    corners::read_runs [lay_runs nopost "fast_hot post.log *"]
+} -returnCodes error -result {corners: fast_hot has no post.log}
 
 test missing-figure "a run without one of the figures fails" -body {
-    corners::read_log [write_log short.log "filter tt: fp_khz=99.9, fz_khz=249, qp=30, hp_db=28, notch_db=80, idd_ua=397\n"]
-} -returnCodes error -result {corners: tt has no release_periods}
+    corners::read_runs [lay_runs norelease "tt_sample_2 run.log release_periods*"]
+} -returnCodes error -result {corners: tt_sample_2 has no release_periods}
 
-test nan-figure "a figure that is not a number fails" -body {
-    corners::read_log [write_log nan.log "filter tt: fp_khz=nan, fz_khz=249, qp=30, hp_db=28, notch_db=80, idd_ua=397, release_periods=16\n"]
-} -returnCodes error -result {corners: fp_khz of tt is nan}
+test garbled-figure "a figure that is not a number fails" -body {
+    corners::read_runs [lay_runs garbled "" {"qp = 30.20" "qp = thirty"}]
+} -returnCodes error -result {corners: qp of tt_sample_1 is 'thirty'}
+
+test nan-figure "a nan figure fails" -body {
+    corners::read_runs [lay_runs nan "" {"fp_khz = 99.90" "fp_khz = nan"}]
+} -returnCodes error -result {corners: fp_khz of tt is 'nan'}
 
 cleanupTests
