@@ -26,4 +26,4 @@ xdut inp inn outp outn clk en iref ready vdd 0 notch
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-12
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-10 chgtol=1e-12

@@ -127,3 +127,65 @@ not the start-up. The first window now ends where the tone starts, and the
 re-enable window is unchanged. ``signoff sim signoff/notch.toml startup
 --corner tt --samples 0`` then gave 10.56 us from the first enable and
 0.46 us from the re-enable (schematic).
+
+Stability bench of integrator 2 on its cell
+-------------------------------------------
+
+``stb2`` now instantiates ``integ2`` and may reach only its ports, so the
+floating plates inside the cell can no longer be held directly. Four
+faults were met on the way:
+
+- In p1 the plates of C2 see only off ``sw_vg`` switches, and ngspice fell
+  back silently to a transient operating point. CF2's floating plates sat
+  40 mV off at slow_cold, and ``pm_ph2`` moved by 1.5°. In the held DC
+  solutions each off gate line is now held at the gate level of a bench
+  replica of the switch that leaks 200 pA, so every floating node follows
+  the node it left through 100 Mohm to 200 Mohm and ends within 10.3 mV of
+  the transient. The deck prints an error when the held solution ends more
+  than 20 mV from the transient.
+- The transient's first operating point failed when the run started in
+  p1. The phases are swapped so that it starts in p2, where every node has
+  a DC path.
+- A break at ``cmo``/``cmc`` alone reads T1/(1 + T2) of the common-mode
+  loop, because the path through the array (T2) is about 0 dB. That gave 2°
+  to 2.7° too much margin and 6 dB too little loop gain. The bench measures
+  at both breaks and combines them into T1 + T2, which is what the first
+  cut's fixture measured.
+- The hold target of ``cmo`` sensed ``outp``/``outn``, a path across both
+  breaks, and the loop gain at 10 kHz read 16 dB instead of 42 dB. It
+  senses ``otap``/``otan`` now.
+
+Drawn integrator 2
+------------------
+
+The first drawing of ``integ2`` folded the OTA into fewer, wider fingers
+than the schematic (for example the tail as five 27 um fingers in place of
+nine of 15 um) to keep the device row short. LVS passed, because netgen
+compares the merged width, but the kit's models depend on the finger
+width: the filter deck on the extracted cell drew 313.6 uA in place of
+396.5 uA at tt, Qp rose to 31.49 and the fit residual to 1.3 %. Every
+device is now drawn finger for finger as in the schematic.
+
+Other faults met while drawing it, each fixed in ``scripts/core.tcl``:
+
+- Magic's ``load`` read the previous run's ``.mag`` files, which doubled
+  every device. The script deletes the old views first.
+- Gate contacts at the bottom of the generated devices gave Metal2 spacing
+  errors, and without them the default ring distance broke pSD.i and
+  pSD.j. The devices take ``botc 0`` with ``set_y_to_guard 1.2``.
+- Contact vias sat too close to the gate strap (M2.b). They are shortened
+  (``viasrc``/``viadrn 70``), and the narrowest switches get their gate via
+  on Metal1 above the device.
+- TopMetal1 bridges between the CMFB capacitors broke MIM.e and TM1.b. They
+  are TopMetal2 straps.
+- Via4 must stay 0.81 um from a MIM plate, so the Metal5 tabs reach beyond
+  the plate.
+- ``otap`` was shorted to ``vss`` where the ground join at the end of the
+  channel fell on a device stub. The join moved beyond every stub.
+- The first floorplan mixed both halves in each array row, which gave
+  52 fF from gp to gn, 47 fF from gp to gs2p and 0.97 fF from cb2p to gp.
+  Each row now holds one half, CB2 sits at the left edge of the array with
+  its plate nets leaving on that side, and the summing-node tracks are
+  spaced apart.
+- Magic's ``plot pnm`` drew almost nothing under ``-dnull``, so the layout
+  figure is written by KLayout in batch.

@@ -153,14 +153,19 @@ simulation of the first cut.
        output beside the OTA's common-mode input, and the summing nodes as
        ports. The level above joins them.
      - ``stb2`` instantiates ``integ2`` and opens both loops at these
-       ports (``doc/notes_loops.md``).
+       ports. On the schematic its margins are within 0.09° of the first
+       cut's fixture at tt, slow_cold and fast_hot
+       (``doc/notes_loops.md``). ``pm_drawn_ph1`` in
+       ``signoff/integ2.toml`` runs it on the extracted cell.
    * - DR15
      - An LU.b check that measures the distance to the nearest tie passes
        a 45 um N+ strip with a tie at one end.
      - low
      - The rule script grows the ties by 20 um and requires no N+ outside
        a well beyond them.
-     - ``tests/rules.test``: the strip with its tie at either end fails.
+     - ``tests/rules.test``: the strip with its tie at either end fails
+       (``lu-tie-left``, ``lu-tie-right``), with ties at both ends it
+       passes (``lu-tie-both``), and the drawn core must pass.
    * - DR16
      - ``signoff/integ2.toml`` fails its lock check while no
        ``integ2.limits.toml`` is locked.

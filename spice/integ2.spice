@@ -49,19 +49,4 @@ xf3n cf3n inn p2d p2db vdd vss tg_out
 xrso outp outn rst rstb vdd vss tg_out
 xrss gs2p gs2n rst vss sw_vg
 
-* wire-load estimates
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwop outp vss 30f
-cwon outn vss 30f
-cws2p gs2p vss 8f
-cws2n gs2n vss 8f
-cwy2p y2p vss 8f
-cwy2n y2n vss 8f
-cwf2p cf2p vss 10f
-cwf2n cf2n vss 10f
-cwb2p cb2p vss 6f
-cwb2n cb2n vss 6f
-cwf3p cf3p vss 8f
-cwf3n cf3n vss 8f
 .ends integ2

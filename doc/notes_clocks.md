@@ -6,7 +6,7 @@ input and capacitor plates between 0.3 V and 0.9 V. `clkgen` turns the 1.25 MHz 
 into two non-overlapping phases, each with an early and a delayed version and their
 complements. `notch_ctrl` is synthesised from `rtl/notch_ctrl.sv`. It synchronises the
 asynchronous enable, starts the clock generator (`run`), holds the filter in reset for
-16 periods and then reports `ready` 503 periods later.
+16 periods and then reports `ready` 512 periods later.
 
 ## Subcircuits
 
@@ -19,6 +19,8 @@ asynchronous enable, starts the clock generator (`run`), holds the filter in res
 
 You build the first three with `make build/xschem/NAME.spice` and the last with
 `make synth`, which writes `build/synth/notch_ctrl.v` and `build/synth/notch_ctrl.spice`.
+`make cosim` compiles the gate netlist with the kit's Verilog cell models for the
+whole-filter decks, where the logic runs at gate level (README).
 
 ## Switches
 
@@ -94,48 +96,36 @@ output. `skew_ns` is the largest mid-supply offset between a phase and its compl
 |---|---|
 | en high to run high | run rises at the second rising clk edge that samples en high |
 | run high to rst low | 16 |
-| rst low to ready high | 503 |
+| rst low to ready high | 512 |
 
-Two flip-flops synchronise `en`, and `run` is the second of them. The period counter is a
-ripple counter, so that only the synchroniser and the first counter stage see clk. Four
-low stages count the periods of a block of 16. The flip-flop `go` is set at the first wrap
-of the low stages and releases the integrators. Five high stages, held clear until `go` is
-set, count rising edges of the last low stage, half a block after the falling edge that
-sets `go`, so their clear is never released next to one of their clock edges. `ready`
-decodes high = 31 with low = 7 and stops the first stage's clock, so the counter rests
-there.
+Every flip-flop is clocked by the rising edge of clk and cleared at once by a low `en`.
+Two flip-flops synchronise the release of `en`, and `run` is the second of them. Only the
+first can leave its clear next to a clock edge, and its output is resampled before
+anything uses it. One 10-bit counter, enabled by `run` and stopped by `ready`, counts the
+periods from `run`. `rst_n` and `rst` are set and cleared when the count reaches 15, and
+`ready` when it reaches 527, so each output comes straight from its own flip-flop and
+cannot glitch.
 
-| Output | Source | Why it cannot glitch |
-|---|---|---|
-| run | synchroniser flip-flop | It is a flip-flop output. |
-| rst_n, rst | flip-flop `go` and its complement | It is a flip-flop output, set once. |
-| ready | decode of high = 31, low = 7 | A ripple step lowers bits before it raises its last one, so the state appears once, from the state one below it, where only the first stage rises. |
+The synthesised netlist holds 49 cells: 15 `dfrbp_1` flip-flops (`rst` is the inverted
+output of its own flip-flop) and 34 gates for the counter and its two compares.
+Synthesis writes its statistics to `build/synth/notch_ctrl.stat` and stops on an unmapped
+cell. `scripts/v2spice.tcl` turns the netlist into a subcircuit on the kit's transistor
+netlists, which only `make ctrl-transistors` uses (design notes).
 
-The low stages and `go` are cleared by `run`, and the high stages by `go`, so a low `en`
-reaches them through one or two clear-to-output delays. The first low stage leaves reset
-one clock-to-output delay after its own clock edge, which the Liberty removal time of the
-flip-flop (at most 0.04 ns) leaves well inside.
-
-The synthesised netlist holds 17 cells: 12 `dfrbp_1` flip-flops, whose inverted outputs
-serve the ripple stages, a `nor2b_1`, a `nor3_1`, a `nand2_1`, a `nand3_1` and a `nand4_1`.
-Synthesis keeps the `dfrbpq` cells out, since without an inverted output each stage would
-need two more inverters. Synthesis writes its statistics to `build/synth/notch_ctrl.stat` and stops
-when a flip-flop count above 12 or an unmapped cell is found. `scripts/v2spice.tcl` orders
-each instance's pins as the kit's `.subckt` line, ties the power pins to `vdd` and `vss`,
-and stops with a message on an unknown cell or pin, an open input, an undefined constant
-or a constant port.
-
-`make logic-smoke` runs `tests/notch_ctrl_tb.sv` on the RTL. It checks the idle state,
-the intervals above, that each output changes once per start-up, `en` falling with
-clk held high, with clk held low during the reset interval and after `ready`, a restart,
-and an `en` pulse shorter than the synchroniser. It prints `1175 passed, 0 failed`.
+`make logic-smoke` runs `tests/notch_ctrl_tb.sv` on the RTL and on the synthesised netlist
+with the kit's Verilog cell models. It checks the idle state, the intervals above, that
+each output changes once per start-up, `en` falling with clk held high, with clk held low
+during the reset interval and after `ready`, a restart, and an `en` pulse shorter than the
+synchroniser. Each run prints `1193 passed, 0 failed` and writes the four outputs at
+every falling clk edge. The two traces must be equal, so the RTL and the netlist agree
+period for period.
 
 ## Simulation cost
 
-`notch_ctrl` and `clkgen` were run together on transistors with `en` high, so that the
-counter toggles, and 1 pF on every phase output. The cost per period is the difference
-between a 4.1 us and a 15.3 us run, divided by the 14 periods between them, in seconds of
-one thread per 800 ns period. Only some combinations ran to the end (see the open items).
+These figures are from the first cut, whose `notch_ctrl` was a ripple counter of 17
+cells, run with `clkgen` on transistors with `en` high and 1 pF on every phase output.
+The cost per period is the difference between a 4.1 us and a 15.3 us run, divided by the
+14 periods between them, in seconds of one thread per 800 ns period.
 
 | notch_ctrl | clkgen | Options | Step cap | tt | slow_cold |
 |---|---|---|---|---|---|
@@ -144,31 +134,9 @@ one thread per 800 ns period. Only some combinations ran to the end (see the ope
 | Gray code, 704 transistors | standard cells | ngspice defaults | 1 ns | 24.4 | about 41 |
 | Gray code | standard cells | ngspice defaults | 5 ns | 13.0 | 29.3 |
 
-Where a run went through, `run` rose at the clk edge at 1700 ns (en at 150 ns) and `rst`
-fell 16 periods later, at 14501 ns to 14503 ns.
+Those stops are why the logic now runs at gate level in the whole-filter decks.
 
 ## Open items
 
-- The intervals are 16 and 503 periods. Exactly 512 after `rst` would need one more
-  counter state than nine ripple bits give once the high stages avoid the clear race, and
-  `rst_n` taken from a single flip-flop inside the 12 allowed. 503 periods are 4.2 time
-  constants of the pole (tau = 95 us). A 10-bit Gray-code counter gives exactly 16 and 512
-  with glitch-free decodes, at 57 cells and the cost above.
-- The testbench fails on the synthesised gate-level Verilog with the kit's zero-delay cell
-  models (`rst` one edge early, 4 failures), because the first low stage's clock and its
-  reset release by `run` come in the same time step there. On transistors the release
-  comes after the clock edge, as in the RTL.
-- Every combined run can stop with "timestep too small" on `clk` at a rising clock edge,
-  at tt and at slow_cold, with ngspice defaults and with the options of
-  `signoff/notch.toml`. Gear with `reltol=1e-4` failed the operating point at slow_cold.
-  50 fF on `clk` let one failing slow_cold run through, but not a tt run. With the options
-  of `signoff/notch.toml`, a 10 ns step cap and the RC `clkgen`, a slow_cold run reached
-  15.3 us without error but the counter stopped at the wrap from 15 (low stages 1100
-  instead of 0000), so `rst` never fell.
 - The on-resistance rests on the model's width dependence (wide NMOS fingers stronger,
   PMOS fingers above about 12u weaker). Mismatch samples were not run.
-- Neither the `tg` nor the `clkgen` bench is listed in `signoff/notch.toml`. Rows that
-  would hold the figures above: `tg.ron_max_kohm` at most 6, `tg.sw_ron_max_kohm` at most
-  1, `clkgen.nonoverlap_ns` at least 3, `clkgen.early_ns` at least 1 and
-  `clkgen.edge_ns` at most 2.
-- `ready` is never reached on transistors, because 521 periods would take too long.
