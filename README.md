@@ -27,32 +27,43 @@ refined capacitor table are in [doc/integrators.rst](doc/integrators.rst).
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn). The
-run that made it is named beside it.
+Every figure below comes from the schematic unless it says otherwise. The run
+that made it is named beside it.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| OTA DC gain | 56.1 to 58.2 dB | at least 40 dB | `ota` in `signoff run`, tt, slow_cold, fast_hot |
+| pole frequency fp | FP_RANGE | 99 to 101 kHz | `make corners`, tt, slow_cold, fast_hot and 8 mismatch samples |
+| pole Q | QP_RANGE | 28.5 to 31.5 (29.4 to 30.6 stretch) | the same runs |
+| notch frequency fz | FZ_RANGE | | the same runs |
+| gain at fp, Hp | HP_RANGE | | the same runs |
+| 250 kHz below the peak | NOTCH_RANGE | at least 50 dB | the same runs |
+| supply current | IDD_TT at tt | at most 500 µA | the same runs |
+| 250 kHz ripple against the 100 kHz tone | REJ_RANGE | at least 50 dB | `tone`, three corners |
+| start-up from `en` | SETTLE_RANGE | at most 40 µs | `startup`, three corners |
+| OTA DC gain | 56.1 to 58.2 dB | at least 40 dB | `ota` in `signoff run`, three corners |
 | phase margin, differential and CM, both phases | 63.5° to 94.3° | at least 60° | `stb1`, `stb2` in `signoff run`, three corners |
 | transmission-gate on-resistance, worst | 2.85 kΩ (slow_cold) | at most 6 kΩ (project row) | `tg` in `signoff run` |
 | phase non-overlap, early lead | 3.85 ns, 1.28 ns (fast_hot) | at least 3 ns, 1 ns (project rows) | `clkgen` in `signoff run` |
 | dynamic range, .noise estimate | 43.6 to 45.7 dB | 66 dB (stretch) | `noise` in `signoff run` |
-| pole frequency fp | 99.872 kHz | 99 to 101 kHz | whole filter, tt, diagnostic run (below) |
-| pole Q | 30.15 | 28.5 to 31.5 | the same run |
-| notch frequency fz | 248.7 kHz | | the same run |
-| gain at fp, Hp | 28.05 dB | | the same run |
-| 250 kHz below the peak | 78.9 dB | at least 50 dB | the same run |
-| supply current | 397 µA | at most 500 µA | the same run |
 
-The whole-filter rows (filter, tone, start-up) have no figure from the
-configured benches yet. With the synthesised `notch_ctrl` on the kit's
-transistor netlists in the deck, ngspice stops at a clock edge with "timestep
-too small" 10 µs to 40 µs into the run. The stop was traced to the gate-current
-terms of the kit's MOS model: the diagnostic run above is the `filter` deck,
-unchanged, simulated with a scratch copy of the kit's model files in which
-those terms are off. It is not a sign-off figure. The rows stand in
-`signoff/pending`, and [doc/design_notes.rst](doc/design_notes.rst) has the
-runs that isolate the stop.
+Each corner and mismatch sample of the filter is listed in
+[doc/corners.rst](doc/corners.rst), which `make corners` writes.
+
+## Logic in the whole-filter decks
+
+The kit's standard cells on transistors stop ngspice with "timestep too
+small" in long transients, through the gate-current terms of the kit's MOS
+model ([doc/design_notes.rst](doc/design_notes.rst)). In the whole-filter
+decks (`filter`, `filter_half`, `tone`, `startup`) `notch_ctrl` therefore runs
+at gate level: the Yosys netlist, compiled by Icarus Verilog with the kit's
+Verilog cell models, runs inside ngspice through d_cosim
+([benches/ctrl_gates.inc](benches/ctrl_gates.inc)). clk and en reach it through
+adc_bridge with one threshold at vdd/2, and its outputs leave through dac_bridge
+into the kit's `sg13g2_buf_2` cells on transistors, which drive `clkgen`, the
+reset switches and the `ready` pin. An unknown logic output stops the deck
+with an error, and each deck prints the periods from `run` to the release of
+the integrators (`ready_periods` too in `tone`), which rows of the project
+hold at every corner. `filter_half` drives clk with 5 ns edges.
 
 ## Ports
 
@@ -64,37 +75,29 @@ runs that isolate the stop.
 | `en` | input | CMOS, asynchronous | low clears the logic at once, holds both integrators in reset and forces every phase low; keep it low until vdd and clk are up |
 | `inp`, `inn` | input | common mode near vdd/2 | up to 30 mVpp at fp, 0.77 Vpp at 20 kHz, plus 0.4 Vpp of ripple at 250 kHz |
 | `outp`, `outn` | output | common mode vocm, 0.8 Vpp differential | valid at the end of p2: sample on the falling edge of clk; 1 pF each |
-| `ready` | output | CMOS | high 503 periods after the integrators are released |
+| `ready` | output | CMOS | high 512 periods after the integrators are released |
 
 The output moves in p1 (integrator 2's hold phase), so a next stage that
 samples on the rising edge of clk reads a wrong value.
 
 ## Timing
 
-`notch_ctrl` synchronises `en` in two flip-flops and raises `run`, which starts
-`clkgen`. The integrators are held in reset for 16 periods, then released, and
-`ready` rises 503 periods later. `clkgen` makes early phases (summing-node
+`notch_ctrl` is synchronous to the rising edge of clk, and a low `en` clears
+every flip-flop at once. The release of `en` passes two flip-flops and raises
+`run`, which starts `clkgen`. The integrators are held in reset for 16
+periods, then released, and `ready` rises 512 periods later. Every output
+comes straight from a flip-flop. `clkgen` makes early phases (summing-node
 switches) and delayed phases (bottom-plate switches) with 3.9 ns of
 non-overlap and a 1.3 ns lead at fast_hot (`clkgen` bench,
 [doc/notes_clkgen2.md](doc/notes_clkgen2.md)).
 
 ## Simulation cost
 
-Seconds of one thread for each simulated 800 ns period, at tt, measured with
-other simulations running on the same machine (slow_cold has not been timed
-on the whole filter yet):
+Seconds of one thread for each simulated 800 ns period of the whole `filter`
+deck, logic at gate level, measured with other simulations running on the
+same machine:
 
-| deck | cost |
-|---|---|
-| both integrators and bias, phases from bench sources | 0.36 s |
-| `clkgen` alone | 0.16 s to 0.28 s |
-| `notch_ctrl` alone (17 cells) | 1.4 s |
-| whole `filter` deck without `notch_ctrl` | 0.8 s |
-| whole `filter` deck with `notch_ctrl`, diagnostic model copy | 4.0 s |
-
-The logic costs more than the rest of the filter together, and the whole deck
-is above the budget of 1.5 s a period. The whole CI run took 251 s, because the
-filter, tone and start-up decks stop early.
+COST_TABLE
 
 ## Building and checking
 
