@@ -15,23 +15,17 @@ set table $captable::caps($integrator)
 set density 1.5e-15 ;# F per um2
 set side [expr {sqrt($unit/$density)}]
 
-# split each value into whole cells and one fractional cell with the
-# unit's perimeter-to-area ratio (value v = n + f, cell of 1 + f units)
+# split each value into whole cells and one fractional cell
 set cells {}
 set fractions {}
 dict for {name value} $table {
-    set whole [expr {int(floor($value + 1e-9))}]
-    set frac [expr {$value - $whole}]
-    if {$frac > 0.005} {
-        incr whole -1
-        set f [expr {1.0 + $frac}]
-        set root [expr {sqrt($f*$f - $f)}]
-        set width [expr {$side*($f + $root)}]
-        set length [expr {$side*($f - $root)}]
-        lappend fractions [list $name $width $length]
-    } elseif {$frac > 1e-9} {
-        puts stderr "carray: $name = $value leaves a sliver of $frac units"
+    if {[catch {captable::split $name $value $side} parts]} {
+        puts stderr "carray: $parts"
         exit 1
+    }
+    set whole [lindex $parts 0]
+    if {[llength $parts] == 3} {
+        lappend fractions [list $name {*}[lrange $parts 1 2]]
     }
     dict set cells $name $whole
 }

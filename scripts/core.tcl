@@ -62,19 +62,23 @@ proc fixedbbox {file} {
 # return the file of its definition and its origin; each shape is
 # generated once and then copied
 set ngen 0
-proc gen {kind x y args} {
-    set key "$kind $args"
+proc learn {kind params} {
+    set key "$kind $params"
     if {![info exists ::defs($key)]} {
         set inst gen[incr ::ngen]
         box -1000um -1000um -1000um -1000um
-        magic::gencell sg13g2::$kind $inst {*}$args
+        magic::gencell sg13g2::$kind $inst {*}$params
         set def [instance list celldef $inst]
         select cell $inst
         delete
         writeall force $def
         set ::defs($key) $def
     }
-    set def $::defs($key)
+    return $::defs($key)
+}
+
+proc gen {kind x y args} {
+    set def [learn $kind $args]
     set file $def.mag
     lassign [fixedbbox $file] fx fy
     set ox [expr {$x - $fx}]
@@ -155,15 +159,11 @@ array set units {}
 set fractions {}
 set side [expr {sqrt($captable::unit(2)/1.5e-15)}]
 dict for {name value} $captable::caps(2) {
-    set whole [expr {int(floor($value + 1e-9))}]
-    set frac [expr {$value - $whole}]
-    if {$frac > 0.005} {
-        incr whole -1
-        set f [expr {1.0 + $frac}]
-        set rt [expr {sqrt($f*$f - $f)}]
-        lappend fractions [list $name [expr {$side*($f + $rt)}] [expr {$side*($f - $rt)}]]
+    set parts [captable::split $name $value $side]
+    if {[llength $parts] == 3} {
+        lappend fractions [list $name {*}[lrange $parts 1 2]]
     }
-    set units($name) $whole
+    set units($name) [lindex $parts 0]
 }
 array set kindof {C2 gs2 Ch2 y2 CF2 gp CF3 gp CB2 gp}
 array set topnet {gs2,p gs2p gs2,n gs2n gp,p gp gp,n gn y2,p y2p y2,n y2n}
@@ -662,18 +662,7 @@ foreach {name kind w l nf drain gate source} $devices {
     set tiny [expr {$w < 2 && $nf == 1}]
     if {$tiny} {lappend params viagate 0}
     # learn the shape, then place it where its stubs are clear
-    set key "$cellkind $params"
-    if {![info exists defs($key)]} {
-        set inst gen[incr ngen]
-        box -1000um -1000um -1000um -1000um
-        magic::gencell sg13g2::$cellkind $inst {*}$params
-        set def [instance list celldef $inst]
-        select cell $inst
-        delete
-        writeall force $def
-        set defs($key) $def
-    }
-    set file $defs($key).mag
+    set file [learn $cellkind $params].mag
     set fb [fixedbbox $file]
     lassign $fb fx1 fy1 fx2 fy2
     set cols {}
