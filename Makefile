@@ -13,7 +13,7 @@ CONFIG   := signoff/notch.toml
 
 .PHONY: all netlists synth typ test check-generated clean
 
-all: netlists synth cosim core-layout $(BUILD)/core/carray2_lvs.spice
+all: netlists synth cosim core-netlist
 
 netlists: $(NETLISTS)
 

@@ -103,9 +103,14 @@ from the second reading of the plan are listed after them.
      - One CB2 unit carries Qp with a sensitivity of −1, so 0.15 fF of
        coupling into integrator 2's summing node is 0.3 % of Qp.
      - medium
-     - CB2 at the array edge with its plate net shielded, in the layout.
-     - Not built yet: the drawn integrator 2 and its extracted ``filter``
-       run are listed in ``signoff/pending``.
+     - CB2 at the left edge of the array, alone in its column beside a
+       filler, its plate nets leaving on the side of its switches, each
+       array row holding one half.
+     - ``make core`` lists the coupling and fails above 0.15 fF
+       (``scripts/layout_coupling.tcl``): 0.041 fF to the other half's
+       summing node and 0.006 fF beyond a unit's own plate edge
+       (``doc/layout.rst``). ``filter.qp`` runs on the extracted netlist at
+       every corner and over the mismatch samples.
    * - DR12
      - The noise estimate counted integrator 1 only.
      - low

@@ -13,7 +13,7 @@ which draws the cell, runs ``signoff run signoff/integ2.toml --only
 drc,lvs,pex``, extracts the cell with ``signoff extract signoff/integ2.toml
 integ2`` (``build/extracted/integ2.spice``) and lists the coupling of the
 CB2 plate nets to the summing nodes with ``scripts/layout_coupling.tcl``.
-It took 12.5 s here. ``signoff run signoff/integ2.toml`` adds the lock,
+It took 12.3 s here. ``signoff run signoff/integ2.toml`` adds the lock,
 the stability row on the extracted cell and the planted fault.
 
 .. image:: integ2_layout.png
@@ -25,8 +25,10 @@ colours). It needs only KLayout with its Python module.
 Floorplan
 ---------
 
-The cell is 410.3 µm wide and 261.7 µm high. ``signoff`` reports an area
-of 107,386 µm² (``integ2.area_um2``).
+The cell is 519.8 µm wide and 249.7 µm high. ``signoff`` reports an area
+of 129,797 µm² (``integ2.area_um2``). Every transistor is drawn finger for
+finger as in its schematic, because the kit's models depend on the finger
+width (``doc/design_notes.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +196,11 @@ match of ``make core`` and the extracted netlist that it writes.
    * - match (Magic and netgen)
      - circuits match uniquely, 92 devices and 49 nets after merging
    * - cell area
-     - 107,386 µm²
+     - 129,797 µm²
    * - wiring capacitance, all nets
-     - 2,842 fF (``integ2.wiring_fF``)
+     - 2,914 fF (``integ2.wiring_fF``)
    * - wiring capacitance on gp, gn
-     - 142 fF, 150 fF
+     - 144 fF, 153 fF
 
 The extraction gives every unit 0.54 fF between its own plates through the
 edge of its TopMetal1 plate. It is the same in every unit, so it scales

@@ -4,12 +4,20 @@ CORE_DIR  := $(BUILD)/core
 CORE_CFG  := signoff/integ2.toml
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: core core-layout core-figure
+.PHONY: core core-layout core-figure core-netlist
 
 core: core-layout $(CORE_DIR)/carray2_lvs.spice
 	signoff run $(CORE_CFG) --only drc,lvs,pex
-	signoff extract $(CORE_CFG) integ2
+	$(MAKE) core-netlist
 	tclsh scripts/layout_coupling.tcl $(BUILD)/extracted/integ2.spice
+
+# extracted netlist with its parallel fingers merged, which the benches
+# simulate (the extracted key of integ2 in both configurations)
+core-netlist: $(CORE_DIR)/integ2_merged.spice
+
+$(CORE_DIR)/integ2_merged.spice: $(CORE_DIR)/integ2.gds $(CORE_DIR)/carray2_lvs.spice scripts/merge_fingers.tcl
+	signoff extract -D merged= $(CORE_CFG) integ2
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/integ2.spice $@
 
 # draw the cell
 core-layout: $(CORE_DIR)/integ2.gds
