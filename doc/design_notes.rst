@@ -189,3 +189,42 @@ Other faults met while drawing it, each fixed in ``scripts/core.tcl``:
   spaced apart.
 - Magic's ``plot pnm`` drew almost nothing under ``-dnull``, so the layout
   figure is written by KLayout in batch.
+
+Timestep too small in the analog core at reltol 1e-3
+----------------------------------------------------
+
+With the logic at gate level, the whole-filter decks still stopped now and
+then with "timestep too small" at a clock edge, with the analog blocks
+alone on transistors: ``startup`` at slow_cold 86 us into the run
+("trouble with node iref"), ``filter_half`` at fast_hot at 108.8 us, the
+filter deck at ff, 1.26 V, −40 °C at 60.8 us, and the overload deck after
+its burst. Each stop was repeatable. The same decks ran to the end with
+gear at reltol 1e-4, and with trap at reltol 1e-3. Trap was rejected,
+because it read Qp = 28.40 where gear read 30.10 on the same filter deck at
+tt. Every deck now runs with gear at reltol 1e-4 (the configuration's
+``[spice]`` options and ``benches/harness.inc``). It costs about 2.2 times
+the time points. On the filter deck at tt it moved fp by less than 0.01 %,
+Qp from 30.103 to 30.067, and the notch from 80.0 dB to 77.1 dB, so the
+depth of the notch is partly numerical at the looser tolerance.
+
+Limit cycle after an overload
+-----------------------------
+
+This one is not fixed. ``make overload`` applies 0.1 Vpp differential at
+fp for 100 us at tt and then removes it. The output clips at about 1.15 V
+peak and goes on oscillating near fp at that amplitude for the whole
+600 us of record after the burst, so the filter does not recover (run on
+the schematic, before the layout). Smaller bursts recover: 30 mVpp in
+301 us, 50 mVpp in 351 us and 70 mVpp in 391 us, each within 1 % of the
+decay time Qp/(pi fp) = 95 us. In a scratch run saved to 260 us, both
+integrators swung rail to rail, and integrator 2's summing nodes sat up to
+0.25 V off vicm for whole phases, with spikes to −0.1 V that forward-bias
+the switch junctions, so both OTAs were saturated for whole phases. The
+mechanism has not been proven. One candidate is the Nagaraj hold
+capacitors, which store the OTA's input error at the end of each phase and
+feed it back in the next, an error that is no longer small once the OTA
+saturates. A fix needs a circuit change and its own review: a reset of the
+integrators when an output saturates, or a clamp that keeps the
+integrators in the OTA's linear range. The threshold lies between 70 and
+100 mVpp at fp, against the 30 mVpp of the input range. Whether a low
+``en`` ends the oscillation was not run.

@@ -21,9 +21,11 @@ from the second reading of the plan are listed after them.
      - high
      - Bench inputs sized to keep the output within 0.8 Vpp: 30 mVpp at
        fp, 0.4 Vpp of ripple at 250 kHz.
-     - ``tone`` at every corner prints ``peak_out_v``. The 0.1 Vpp overload
-       and its recovery outside CI have not been run yet (listed in
-       ``signoff/pending``).
+     - ``tone`` at every corner prints ``peak_out_v``. ``make overload`` (outside
+       CI) ran and failed: after 0.1 Vpp at fp for 100 us the filter stays
+       in a full-swing limit cycle near fp, while 30 to 70 mVpp recover in
+       301 to 391 us (``doc/crossings.rst``, design notes). Listed in
+       ``signoff/pending``.
    * - DR2
      - An unswitched CF3 loses its hold-phase charge on Ch2: fz near
        356 kHz, notch 47.7 dB, and a result that depends on where the
@@ -76,8 +78,10 @@ from the second reading of the plan are listed after them.
      - medium
      - OTA sized at that crossing: 21 ns worst tau with the heaviest
        filter load (``doc/notes_ota.md``).
-     - ``ota_loop`` at ss, 1.14 V, 85 °C. The whole filter at that
-       crossing with 45 % duty has not been run yet (listed).
+     - ``make crossings``: ``ota_duty45`` at ss, 1.14 V, 85 °C with wcs
+       passives leaves 0.5 ppm of an output step at the end of a 340 ns
+       phase, and ``filter_duty45`` runs the whole filter there with a 45 %
+       clock (``doc/crossings.rst``).
    * - DR8
      - The sequencer clears only through clocked flip-flops, so with
        ``en`` high at power-up or clk stopped no reset runs.
