@@ -5,18 +5,19 @@ The three corners that CI runs (tt, slow_cold and fast_hot) move process,
 supply, temperature and the passives together. The specification's ranges
 also allow them to part, so the filter is run once more, outside CI, at five
 crossings of those ranges, and once through an overload of its input.
-Every figure below comes from the schematic, with the wire-load estimates of
-the integrators, on the netlists of commit 5ac2d6c. No layout was extracted.
+Every figure below comes from the cells of ``signoff/notch.toml``:
+integrator 2 from its extracted layout (capacitance only, parallel fingers
+merged) in every bench that holds it, the other blocks from their
+schematics.
 
 Crossing corners
 ----------------
 
 The crossings are corners of their own configuration,
-``crossings/crossings.toml``. It includes the locked limits, lists the same
-cells and benches as ``signoff/notch.toml``, repeats its project rows, and
-adds the corners and decks below. Keep it out of ``signoff/``, because CI
-runs every configuration there. When ``signoff/notch.toml`` changes its cells
-or project rows, the same change must be made here.
+``crossings/crossings.toml``. It includes ``signoff/notch.toml``, so it has
+the same cells, benches, locked limits and project rows, and it adds the
+corners and decks below. Keep it out of ``signoff/``, because CI runs every
+configuration there.
 
 .. list-table::
    :header-rows: 1
@@ -81,9 +82,6 @@ own is used. The configured decks are not changed.
    * - ``filter_duty45``
      - ``benches/filter_duty45.sp``
      - clk high for 45 % of the period
-   * - ``filter_tight``
-     - ``benches/filter_tight.sp``
-     - reltol 1e-4 in place of the harness's 1e-3
    * - ``ota_duty45``
      - ``benches/ota_duty45.sp``
      - two OTAs, each with its CMFB and bias, loaded as integrator 2
@@ -118,322 +116,59 @@ Running them
 Each run lands in ``build/crossings/``. ``signoff sim`` prints every figure and
 judges the locked rows and the project rows of the configuration at the
 corners of the run. A run that stops, or whose post script refuses its record,
-makes the target fail. ``filter_duty45`` and ``filter_tight`` have no rows of
-their own, so their figures were compared by hand with the limits of the
-``filter`` rows.
+makes the target fail. ``filter_duty45`` has no rows of its own, so its
+figures were compared by hand with the limits of the ``filter`` rows.
 
 Results
 -------
 
-The runs were made with other simulations on the machine (load average 8 to
-13 on 8 cores), which inflates the CPU times by an unknown amount. A
-whole-filter record is 186.75 clock periods.
+The block benches were run two at a time, the five whole-filter runs side by
+side, with other simulations on the machine, so the CPU time of a period
+(of 186.75 in a whole-filter record) is that of a loaded machine. Every
+locked row and project row that these benches bear on was met at every
+crossing.
 
-.. list-table::
-   :header-rows: 1
+Block benches (``make crossings-blocks``, its first ``signoff sim``):
 
-   * - bench
-     - crossing
-     - figures
-     - locked rows
-     - project rows
-     - CPU s a period
-     - run
-   * - ``ota``
-     - slow_hot_low
-     - gain 55.36 dB, tail margin 258 mV
-     - met
-     -
-     -
-     - A
-   * - ``ota``
-     - fast_hot_low
-     - 54.99 dB, 346 mV
-     - met
-     -
-     -
-     - A
-   * - ``ota``
-     - fast_cold
-     - 58.99 dB, 409 mV
-     - met
-     -
-     -
-     - A
-   * - ``ota``
-     - slow_bcs
-     - 53.48 dB, 257 mV
-     - met
-     -
-     -
-     - A
-   * - ``ota``
-     - fast_wcs
-     - 55.75 dB, 345 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb1``
-     - slow_hot_low
-     - margins 85.3°, 71.6° (phases 1, 2), CM 88.0°, 73.2°, op error 0.05 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb1``
-     - fast_hot_low
-     - 82.6°, 64.2°, CM 88.2°, 75.1°, 0.80 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb1``
-     - fast_cold
-     - 82.8°, 65.3°, CM 87.2°, 73.2°, 0.19 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb1``
-     - slow_bcs
-     - 84.0°, 68.1°, CM 89.2°, 75.5°, 0.24 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb1``
-     - fast_wcs
-     - 83.9°, 67.7°, CM 87.3°, 73.6°, 0.77 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb2``
-     - slow_hot_low
-     - 83.2°, 82.6°, CM 86.0°, 82.1°, 0.85 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb2``
-     - fast_hot_low
-     - 78.7°, 79.2°, CM 85.9°, 84.1°, 0.70 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb2``
-     - fast_cold
-     - 79.3°, 79.5°, CM 85.0°, 82.9°, 0.66 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb2``
-     - slow_bcs
-     - 81.5°, 80.9°, CM 87.2°, 83.7°, 0.08 mV
-     - met
-     -
-     -
-     - A
-   * - ``stb2``
-     - fast_wcs
-     - 80.4°, 80.8°, CM 85.0°, 83.3°, 0.64 mV
-     - met
-     -
-     -
-     - A
-   * - ``tg``
-     - slow_hot_low
-     - worst gate 0.884 kΩ, worst summing-node switch 0.721 kΩ
-     -
-     - met
-     -
-     - A
-   * - ``tg``
-     - fast_hot_low
-     - 0.289 kΩ, 0.452 kΩ
-     -
-     - met
-     -
-     - A
-   * - ``tg``
-     - fast_cold
-     - 0.270 kΩ, 0.300 kΩ
-     -
-     - met
-     -
-     - A
-   * - ``tg``
-     - slow_bcs
-     - 0.884 kΩ, 0.721 kΩ
-     -
-     - met
-     -
-     - A
-   * - ``tg``
-     - fast_wcs
-     - 0.289 kΩ, 0.452 kΩ
-     -
-     - met
-     -
-     - A
-   * - ``clkgen``
-     - slow_hot_low
-     - non-overlap 5.92 ns, early lead 2.13 ns, edge 1.28 ns
-     -
-     - met
-     -
-     - A
-   * - ``clkgen``
-     - fast_hot_low
-     - 3.94 ns, 1.34 ns, 0.91 ns
-     -
-     - met
-     -
-     - A
-   * - ``clkgen``
-     - fast_cold
-     - 3.97 ns, 1.27 ns, 0.73 ns
-     -
-     - met
-     -
-     - A
-   * - ``clkgen``
-     - slow_bcs
-     - 4.11 ns, 1.58 ns, 1.20 ns
-     -
-     - met
-     -
-     - A
-   * - ``clkgen``
-     - fast_wcs
-     - 5.69 ns, 1.83 ns, 1.01 ns
-     -
-     - met
-     -
-     - A
-   * - ``ota_duty45``
-     - slow_hot_low
-     - residual at the end of p2 −0.14 µV (int2i), −0.12 µV (int1b), time
-       constant 17.7 ns, 18.5 ns
-     -
-     -
-     -
-     - B
-   * - ``ota_loop``
-     - slow_hot_low
-     - time constant 14.6 ns to 21.1 ns, margins 80.4° to 83.7°, CM 80.4° to
-       84.3°
-     -
-     -
-     -
-     - B
-   * - ``filter_duty45``
-     - slow_hot_low
-     - fp 99.754 kHz, Qp 30.341, fz 248.81 kHz, notch 81.1 dB, 379.8 µA,
-       release after 16 periods
-     - met (by hand)
-     - met (by hand)
-     - 0.557
-     - C
-   * - ``filter``
-     - fast_hot_low
-     - 99.642 kHz, 30.510, 248.41 kHz, 77.8 dB, 411.3 µA, 16
-     - met
-     - met
-     - 0.546
-     - C
-   * - ``filter``
-     - fast_cold
-     - stopped at 60.8 µs with "timestep too small"
-     - not measured, failed
-     - not measured, failed
-     - 0.69 up to the stop
-     - C
-   * - ``filter``
-     - slow_bcs
-     - 99.595 kHz, 30.220, 248.35 kHz, 78.6 dB, 383.1 µA, 16
-     - met
-     - met
-     - 0.484
-     - C
-   * - ``filter``
-     - fast_wcs
-     - 99.710 kHz, 30.834, 248.72 kHz, 79.7 dB, 408.1 µA, 16
-     - met, Qp 2 % stretch unmet
-     - met
-     - 0.595
-     - C
-   * - ``filter_tight``
-     - fast_cold
-     - 99.954 kHz, 30.015, 248.23 kHz, 75.2 dB, 417.8 µA, 16
-     - met (by hand)
-     - met (by hand)
-     - 1.352
-     - C
-   * - ``filter_tight``
-     - fast_hot_low
-     - 99.652 kHz, 30.317, 247.97 kHz, 75.1 dB, 410.7 µA, 16
-     - met (by hand)
-     - met (by hand)
-     - 1.311
-     - C
-   * - ``overload``
-     - tt
-     - 0.1 Vpp: no recovery, the output holds a 1.15 V peak oscillation
-     - no row
-     - no row
-     - 1.61 (wall time)
-     - D
-   * - ``overload``
-     - tt
-     - 30 mVpp: recovery 301 µs, peak 0.244 V
-     - no row
-     - no row
-     - 1.358
-     - E
-   * - ``overload``
-     - tt
-     - 50 mVpp: recovery 351 µs, peak 0.408 V
-     - no row
-     - no row
-     - 1.560
-     - F
-   * - ``overload``
-     - tt
-     - 70 mVpp: recovery 391 µs, peak 0.589 V
-     - no row
-     - no row
-     - 1.563
-     - G
+============  ========  ==============  ================  ================  ===========  ==============
+crossing      OTA gain  int1 margins    int1 CM margins   int2 margins      tg, sw_vg    non-overlap,
+              (dB)      ph1, ph2 (°)    ph1, ph2 (°)      ph1, ph2 (°)      worst (kΩ)   lead (ns)
+============  ========  ==============  ================  ================  ===========  ==============
+slow_hot_low  55.36     85.3, 71.6      88.0, 73.2        83.7, 83.2        0.88, 0.72   5.93, 2.13
+fast_hot_low  54.99     82.6, 64.2      88.2, 75.1        80.2, 80.1        0.29, 0.45   3.94, 1.32
+fast_cold     58.99     82.8, 65.3      87.2, 73.2        80.6, 80.3        0.27, 0.30   3.98, 1.26
+slow_bcs      53.48     84.0, 68.1      89.2, 75.5        82.3, 81.8        0.88, 0.72   4.11, 1.58
+fast_wcs      55.75     83.9, 67.7      87.3, 73.6        81.4, 81.5        0.29, 0.45   5.69, 1.81
+============  ========  ==============  ================  ================  ===========  ==============
 
-.. list-table::
-   :header-rows: 1
+The common-mode margins of integrator 2 were 81.4° to 86.5°, the tail
+margin of the OTA's input pair 257 mV or more, and the slowest phase edge
+1.28 ns. The margin of integrator 1 in phase 2 lies under the plan's 65° at
+fast_hot_low (64.2°), as at fast_hot, and just above it at fast_cold. The
+OTA gain at slow_bcs (53.48 dB) just clears the plan's 53 dB. The passives
+do not enter the switch sweep, so ``tg`` reads the same with either set.
 
-   * - run
-     - command
-   * - A
-     - ``make crossings-blocks`` (its first ``signoff sim``)
-   * - B
-     - ``make crossings-blocks`` (its second ``signoff sim``)
-   * - C
-     - ``make crossings-filter``
-   * - D
-     - ``make overload``
-   * - E
-     - ``signoff sim crossings/crossings.toml --samples 0 overload --corner tt
-       --at amplitude=0.03 --out build/crossings/overload_30mv``
-   * - F, G
-     - the same with ``--at amplitude=0.05`` and ``0.07``, each with its own
-       ``--out`` folder
+Whole filter (``make crossings-filter``):
 
-Every locked and project row that a block bench bears on was met at every
-crossing. The margin of integrator 1 in phase 2 lies under the plan's 65° at
-fast_hot_low (64.2°), as at fast_hot, and just above it at fast_cold (65.3°).
-The OTA gain at slow_bcs (53.48 dB) just clears the plan's 53 dB. The passives do
-not enter the switch sweep, so ``tg`` reads the same with either set.
+==============  ============  ========  ========  ======  =======  ==========  ========  =======  ========
+bench           crossing      fp (kHz)  fz (kHz)  Qp      Hp (dB)  notch (dB)  idd (uA)  release  CPU s a
+                                                                                                   period
+==============  ============  ========  ========  ======  =======  ==========  ========  =======  ========
+filter_duty45   slow_hot_low  99.901    251.03    30.281  28.124   82.1        380.3     16       1.29
+filter          fast_hot_low  99.821    250.94    30.111  28.072   80.1        411.2     16       1.36
+filter          fast_cold     100.119   251.46    29.815  27.985   78.6        418.3     16       1.51
+filter          slow_bcs      99.755    250.93    30.005  28.046   82.1        383.6     16       1.35
+filter          fast_wcs      99.870    250.86    30.572  28.205   81.2        408.3     16       1.39
+==============  ============  ========  ========  ======  =======  ==========  ========  =======  ========
+
+At fast_wcs Qp (30.572) lies just inside the 2 % stretch row, and the fit
+residual there is 0.81 %, against 0.03 % to 0.08 % at the three corners.
+
+An earlier pass of the same benches, on the schematic of the first cut
+with its wire-load estimates and at reltol 1e-3, stopped the filter deck at
+fast_cold 60.8 us into the run with "timestep too small". With reltol 1e-4
+the same netlist ran to the end, and every deck now runs at that tolerance
+(``doc/design_notes.rst``).
 
 Settling at the slowest crossing
 --------------------------------
@@ -454,20 +189,6 @@ the 28 ns of the budget.
 The residual cannot be read from the ``filter_duty45`` record. Its output
 moves in both phases, so no settled level exists to compare the end of a
 phase with. The same run gives fp and Qp within their rows at that crossing.
-
-The stop at fast_cold
----------------------
-
-The configured ``filter`` deck stops at fast_cold 60.8 µs into the run, at a
-rising clk edge, with "timestep too small" and no node named. The record up
-to the stop is a normal impulse response (0.6 V peak, clean phase steps).
-With reltol 1e-4 (``filter_tight``) the same netlist runs to the end, so the
-stop is the simulator's, not the circuit's, and the figures at fast_cold come
-from ``filter_tight``. The tolerance itself moves the figures: at fast_hot_low,
-where both decks run, Qp reads 30.510 at reltol 1e-3 and 30.317 at 1e-4, and
-the notch 77.8 dB and 75.1 dB. That is 0.6 % of Qp, three times the fit's share
-of the Qp budget, so a Qp figure of the configured decks carries that much
-simulator error.
 
 Overload
 --------

@@ -27,27 +27,33 @@ refined capacitor table are in [doc/integrators.rst](doc/integrators.rst).
 
 ## Results
 
-Every figure below comes from the schematic unless it says otherwise. The run
-that made it is named beside it.
+Integrator 2 is drawn. Every bench that holds it simulates its extracted
+netlist (capacitance only, parallel fingers merged), and every other block
+comes from its schematic. The run that made each figure is named beside it.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| pole frequency fp | FP_RANGE | 99 to 101 kHz | `make corners`, tt, slow_cold, fast_hot and 8 mismatch samples |
-| pole Q | QP_RANGE | 28.5 to 31.5 (29.4 to 30.6 stretch) | the same runs |
-| notch frequency fz | FZ_RANGE | | the same runs |
-| gain at fp, Hp | HP_RANGE | | the same runs |
-| 250 kHz below the peak | NOTCH_RANGE | at least 50 dB | the same runs |
-| supply current | IDD_TT at tt | at most 500 µA | the same runs |
-| 250 kHz ripple against the 100 kHz tone | REJ_RANGE | at least 50 dB | `tone`, three corners |
-| start-up from `en` | SETTLE_RANGE | at most 40 µs | `startup`, three corners |
+| pole frequency fp | 99.93 to 100.10 kHz (corners), 99.99 to 100.04 kHz (mismatch) | 99 to 101 kHz | `make corners`: tt, slow_cold, fast_hot and 8 mismatch samples |
+| pole Q | 29.87 to 29.89 (corners), 29.84 to 29.94 (mismatch) | 28.5 to 31.5 (29.4 to 30.6 stretch) | the same runs |
+| notch frequency fz | 250.9 to 252.2 kHz | | the same runs |
+| gain at fp, Hp | 27.99 to 28.06 dB | | the same runs |
+| 250 kHz below the peak | 75.9 to 82.0 dB | at least 50 dB | the same runs |
+| supply current | 397.1 µA at tt | at most 500 µA | the same runs |
+| 250 kHz ripple against the 100 kHz tone | REJ_RANGE | at least 50 dB | `tone` in `signoff run`, three corners |
+| start-up from `en` | SETTLE_RANGE | at most 40 µs | `startup` in `signoff run`, three corners |
 | OTA DC gain | 56.1 to 58.2 dB | at least 40 dB | `ota` in `signoff run`, three corners |
-| phase margin, differential and CM, both phases | 63.5° to 94.3° | at least 60° | `stb1`, `stb2` in `signoff run`, three corners |
+| phase margin, integrator 1 | 63.5° to 89.9° | at least 60° | `stb1` in `signoff run`, three corners |
+| phase margin, integrator 2 (extracted) | PM2_RANGE | at least 60° | `stb2` in `signoff run`, three corners |
 | transmission-gate on-resistance, worst | 2.85 kΩ (slow_cold) | at most 6 kΩ (project row) | `tg` in `signoff run` |
 | phase non-overlap, early lead | 3.85 ns, 1.28 ns (fast_hot) | at least 3 ns, 1 ns (project rows) | `clkgen` in `signoff run` |
-| dynamic range, .noise estimate | 43.6 to 45.7 dB | 66 dB (stretch) | `noise` in `signoff run` |
+| dynamic range, .noise estimate | 43.6 to 45.7 dB | 66 dB (stretch) | `noise` in `signoff run` (schematic fixtures of both integrators) |
+| `integ2` layout | 519.8 µm × 249.7 µm, DRC clean, LVS match, CB2 coupling 0.041 fF | coupling at most 0.15 fF | `make core`, `signoff run signoff/integ2.toml` |
+| crossings | every row met at five crossings | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)) |
+| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle | recovery (DR1) | `make overload` (listed in `signoff/pending`) |
 
 Each corner and mismatch sample of the filter is listed in
-[doc/corners.rst](doc/corners.rst), which `make corners` writes.
+[doc/corners.rst](doc/corners.rst), which `make corners` writes, and the
+layout in [doc/layout.rst](doc/layout.rst).
 
 ## Logic in the whole-filter decks
 
@@ -94,10 +100,22 @@ non-overlap and a 1.3 ns lead at fast_hot (`clkgen` bench,
 ## Simulation cost
 
 Seconds of one thread for each simulated 800 ns period of the whole `filter`
-deck, logic at gate level, measured with other simulations running on the
-same machine:
+deck (186.75 periods), with the logic at gate level and integrator 2
+extracted, at reltol 1e-4. They were measured in `make corners`, with eight
+runs side by side on the eight cores, so they include the cost of a loaded
+machine:
 
-COST_TABLE
+| corner | seconds a period |
+|---|---|
+| tt | 1.44 |
+| slow_cold | 1.54 |
+| fast_hot | 1.56 |
+
+fast_hot is the slowest corner and lies just above the budget of 1.5 s. The
+crossings cost 1.29 s to 1.51 s a period ([doc/crossings.rst](doc/crossings.rst)).
+Merging the extracted fingers of integrator 2 (166 transistors into 48)
+roughly halved the cost of the filter deck on its extracted netlist (4.8 min against 9.5 min at tt, both on a loaded machine). The `tone` deck is 662 periods
+long and sets the wall time of CI.
 
 ## Building and checking
 
