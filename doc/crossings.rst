@@ -117,7 +117,7 @@ Each run lands in ``build/crossings/``. ``signoff sim`` prints every figure and
 judges the locked rows and the project rows of the configuration at the
 corners of the run. A run that stops, or whose post script refuses its record,
 makes the target fail. ``filter_duty45`` has no rows of its own, so its
-figures were compared by hand with the limits of the ``filter`` rows.
+figures were read against the limits of the ``filter`` rows: every one is met.
 
 Results
 -------
@@ -200,27 +200,33 @@ sampled on the falling edges of clk. The undisturbed output is the
 zero-input output, taken as the median of the 25 samples before the burst,
 which must lie within 2.5 mV of it. The recovery time runs from the end of
 the burst to the first sample from which every later one lies within 10 mV
-of that level, and at least 50 such samples must end the record. The deck
-runs at reltol 1e-4, because at 1e-3 it stopped with "timestep too small"
-51 µs after the burst, while the outputs were clipped.
+of that level, and at least 50 such samples must end the record.
 
-At tt the filter does not recover from 0.1 Vpp. The sampled output reaches
-1.15 V peak differential within 50 µs of the start of the burst and keeps
-oscillating near fp
-at exactly that amplitude to the end of the record, 600 µs after the input was
-removed. A decay with Qp = 30 would have fallen below 10 mV within about
+At tt the filter does not recover from 0.1 Vpp (``make overload``, on the
+cells of ``signoff/notch.toml`` with integrator 2 extracted, 1481 s of CPU,
+1.58 s a period). In the last 150 µs of the record, which ends 600 µs
+after the input was removed, the differential output still swings
+±1.23 V. A decay with Qp = 30 would have fallen below 10 mV within about
 450 µs. The post script fails with "the output has not recovered to within
 10 mV by 750.801 us". Once it clips, the filter holds a limit cycle. Only a
 reset of the integrators can be expected to end it, and no run lowered
-``en`` during the oscillation.
+``en`` during the oscillation. An earlier pass on the schematic of the first
+cut gave the same result (the sampled output reached 1.15 V peak within
+50 µs of the start of the burst and held it), and that pass also stopped with "timestep too
+small" after the burst at reltol 1e-3.
+
+The smaller bursts below come from that earlier pass (schematic with the
+wire-load estimates of the integrators, reltol 1e-4 in the deck), each run
+as ``signoff sim crossings/crossings.toml --samples 0 overload --corner tt
+--at amplitude=A`` with a run folder of its own.
 
 With 30 mVpp, the largest input at fp that the specification allows, the
-same deck (run E) recovers 301 µs after the burst. The sampled output peaks
+same deck recovers 301 µs after the burst. The sampled output peaks
 at 0.244 V and decays as one exponential, and a decay time of 95 µs from that
 peak to 10 mV gives 303 µs. The post script reads the burst from the input as
 29.9 mVpp, and the zero-input output is 0.0 mV.
 
-Bursts of 50 mVpp and 70 mVpp (runs F and G) recover in 351 µs and 391 µs
+Bursts of 50 mVpp and 70 mVpp recover in 351 µs and 391 µs
 from sampled peaks of 0.408 V and 0.589 V, again as the decay time predicts
 (352 µs and 387 µs). The limit cycle therefore sets in between a sampled peak
 of 0.59 V and the 0.81 V that 0.1 Vpp would give without clipping. The
@@ -232,6 +238,6 @@ Not run
 -------
 
 The tone, filter_half and startup decks were not run at the crossings, and
-no crossing was run on extracted netlists or with mismatch samples. The
-overload was run at tt only. The 0.1 Vpp run predates the CPU timing in
-``make overload``, so its cost is a wall time.
+no crossing was run with mismatch samples. The overload was run at tt only,
+and the bursts of 30 mVpp to 70 mVpp were not repeated on the extracted
+integrator 2.

@@ -37,16 +37,17 @@ comes from its schematic. The run that made each figure is named beside it.
 | pole Q | 29.87 to 29.89 (corners), 29.84 to 29.94 (mismatch) | 28.5 to 31.5 (29.4 to 30.6 stretch) | the same runs |
 | notch frequency fz | 250.9 to 252.2 kHz | | the same runs |
 | gain at fp, Hp | 27.99 to 28.06 dB | | the same runs |
-| 250 kHz below the peak | 75.9 to 82.0 dB | at least 50 dB | the same runs |
+| 250 kHz below the peak | 75.9 to 81.9 dB | at least 50 dB | the same runs |
 | supply current | 397.1 µA at tt | at most 500 µA | the same runs |
-| 250 kHz ripple against the 100 kHz tone | REJ_RANGE | at least 50 dB | `tone` in `signoff run`, three corners |
-| start-up from `en` | SETTLE_RANGE | at most 40 µs | `startup` in `signoff run`, three corners |
+| impulse in p2: fz, notch | 249.1 to 249.9 kHz, 79.9 to 86.4 dB | 247.5 to 252.5 kHz, at least 50 dB (project rows) | `filter_half` in `signoff run`, three corners, clock with 5 ns edges |
+| 250 kHz ripple against the 100 kHz tone | 75.7 to 84.5 dB | at least 50 dB | `tone` in `signoff run`, three corners |
+| start-up from `en` | 9.8 to 10.6 µs from the first enable, 0.5 to 1.3 µs after a re-enable | at most 40 µs | `startup` in `signoff run`, three corners |
 | OTA DC gain | 56.1 to 58.2 dB | at least 40 dB | `ota` in `signoff run`, three corners |
 | phase margin, integrator 1 | 63.5° to 89.9° | at least 60° | `stb1` in `signoff run`, three corners |
-| phase margin, integrator 2 (extracted) | PM2_RANGE | at least 60° | `stb2` in `signoff run`, three corners |
+| phase margin, integrator 2 (extracted) | 79.8° to 92.5° differential, 80.4° to 88.6° CM | at least 60° | `stb2` in `signoff run`, three corners |
 | transmission-gate on-resistance, worst | 2.85 kΩ (slow_cold) | at most 6 kΩ (project row) | `tg` in `signoff run` |
-| phase non-overlap, early lead | 3.85 ns, 1.28 ns (fast_hot) | at least 3 ns, 1 ns (project rows) | `clkgen` in `signoff run` |
-| dynamic range, .noise estimate | 43.6 to 45.7 dB | 66 dB (stretch) | `noise` in `signoff run` (schematic fixtures of both integrators) |
+| phase non-overlap, early lead | 3.86 ns, 1.27 ns (fast_hot) | at least 3 ns, 1 ns (project rows) | `clkgen` in `signoff run` |
+| dynamic range, .noise estimate | 43.6 to 45.6 dB | 66 dB (stretch) | `noise` in `signoff run` (schematic fixtures of both integrators) |
 | `integ2` layout | 519.8 µm × 249.7 µm, DRC clean, LVS match, CB2 coupling 0.041 fF | coupling at most 0.15 fF | `make core`, `signoff run signoff/integ2.toml` |
 | crossings | every row met at five crossings | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)) |
 | overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle | recovery (DR1) | `make overload` (listed in `signoff/pending`) |
@@ -115,7 +116,8 @@ fast_hot is the slowest corner and lies just above the budget of 1.5 s. The
 crossings cost 1.29 s to 1.51 s a period ([doc/crossings.rst](doc/crossings.rst)).
 Merging the extracted fingers of integrator 2 (166 transistors into 48)
 roughly halved the cost of the filter deck on its extracted netlist (4.8 min against 9.5 min at tt, both on a loaded machine). The `tone` deck is 662 periods
-long and sets the wall time of CI.
+long and sets the wall time of CI. The whole of `.ci/run` took 1421 s on a
+clean clone on eight cores, with one other simulation running beside it.
 
 ## Building and checking
 
