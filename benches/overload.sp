@@ -14,8 +14,11 @@ overload: 0.1 Vpp differential at fp for 100 us, then recovery
 .csparam tburst = {tburst}
 .csparam tquiet = {tquiet}
 
-* enable once the supply and clock are up
-ven ens 0 pwl(0 0 {ten + 0.3*tclk} 0 {ten + 0.3*tclk + 2n} {vdd})
+* enable once the supply and clock are up; a run may pull en low for 5 us
+* at tclear (--at tclear=...), which by default lies past the end
+.param tclear = {tstop + 1u}
+ven ens 0 pwl(0 0 {ten + 0.3*tclk} 0 {ten + 0.3*tclk + 2n} {vdd}
++ {tclear} {vdd} {tclear + 2n} 0 {tclear + 5u} 0 {tclear + 5u + 2n} {vdd})
 
 * Ten whole cycles at 100 kHz: each side has a second sine of opposite sign
 * that starts exactly 100 us later and cancels the first from then on.

@@ -209,8 +209,15 @@ after the input was removed, the differential output still swings
 ±1.23 V. A decay with Qp = 30 would have fallen below 10 mV within about
 450 µs. The post script fails with "the output has not recovered to within
 10 mV by 750.801 us". Once it clips, the filter holds a limit cycle. Only a
-reset of the integrators can be expected to end it, and no run lowered
-``en`` during the oscillation. An earlier pass on the schematic of the first
+reset of the integrators can be expected to end it.
+
+``make overload-clear`` repeats the run with ``en`` pulled low for 5 µs,
+250 µs after the burst, while the limit cycle runs (``--at
+tclear=4.0132e-4``, 1628 s of CPU). The output is within 10 mV of the
+zero-input output 256.2 µs after the burst, that is from the reset on, and
+stays there for the remaining 430 periods of the record. A low ``en``
+therefore ends the limit cycle, and the sequencer releases the integrators
+into a quiet filter. An earlier pass on the schematic of the first
 cut gave the same result (the sampled output reached 1.15 V peak within
 50 µs of the start of the burst and held it), and that pass also stopped with "timestep too
 small" after the burst at reltol 1e-3.

@@ -226,5 +226,7 @@ feed it back in the next, an error that is no longer small once the OTA
 saturates. A fix needs a circuit change and its own review: a reset of the
 integrators when an output saturates, or a clamp that keeps the
 integrators in the OTA's linear range. The threshold lies between 70 and
-100 mVpp at fp, against the 30 mVpp of the input range. Whether a low
-``en`` ends the oscillation was not run.
+100 mVpp at fp, against the 30 mVpp of the input range. A low ``en`` ends
+the oscillation: with ``en`` low for 5 us, 250 us after the burst
+(``make overload-clear``), the output was back within 10 mV of its
+zero-input level from the reset on and stayed there.

@@ -24,7 +24,8 @@ from the second reading of the plan are listed after them.
      - ``tone`` at every corner prints ``peak_out_v``. ``make overload`` (outside
        CI) ran and failed: after 0.1 Vpp at fp for 100 us the filter stays
        in a full-swing limit cycle near fp, while 30 to 70 mVpp recover in
-       301 to 391 us (``doc/crossings.rst``, design notes). Listed in
+       301 to 391 us, and a 5 us low ``en`` ends the cycle (``make
+       overload-clear``, ``doc/crossings.rst``, design notes). Listed in
        ``signoff/pending``.
    * - DR2
      - An unswitched CF3 loses its hold-phase charge on Ch2: fz near

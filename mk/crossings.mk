@@ -9,7 +9,7 @@ CROSSINGS_SIM     := signoff sim $(CROSSINGS_CONFIG) --samples 0
 CROSSINGS_FILTER  := filter_duty45@slow_hot_low filter@fast_hot_low filter@fast_cold \
                      filter@slow_bcs filter@fast_wcs
 
-.PHONY: crossings crossings-blocks crossings-filter overload
+.PHONY: crossings crossings-blocks crossings-filter overload overload-clear
 
 crossings: crossings-blocks crossings-filter
 
@@ -48,3 +48,11 @@ overload: all
 	/usr/bin/time -f "overload tt: %U s of CPU" -o $(CROSSINGS_DIR)/overload.cpu \
 	  $(CROSSINGS_SIM) overload --corner tt --out $(CROSSINGS_DIR)/overload; \
 	  status=$$?; cat $(CROSSINGS_DIR)/overload.cpu; exit $$status
+
+# the same overload with en pulled low for 5 us, 250 us after the burst
+overload-clear: all
+	signoff validate $(CROSSINGS_CONFIG)
+	@mkdir -p $(CROSSINGS_DIR)
+	/usr/bin/time -f "overload with a clear: %U s of CPU" -o $(CROSSINGS_DIR)/overload_clear.cpu \
+	  $(CROSSINGS_SIM) overload --corner tt --at tclear=4.0132e-4 --out $(CROSSINGS_DIR)/overload_clear; \
+	  status=$$?; cat $(CROSSINGS_DIR)/overload_clear.cpu; exit $$status

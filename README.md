@@ -50,7 +50,7 @@ comes from its schematic. The run that made each figure is named beside it.
 | dynamic range, .noise estimate | 43.6 to 45.6 dB | 66 dB (stretch) | `noise` in `signoff run` (schematic fixtures of both integrators) |
 | `integ2` layout | 519.8 µm × 249.7 µm, DRC clean, LVS match, CB2 coupling 0.041 fF | coupling at most 0.15 fF | `make core`, `signoff run signoff/integ2.toml` |
 | crossings | every row met at five crossings | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)) |
-| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle | recovery (DR1) | `make overload` (listed in `signoff/pending`) |
+| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle until `en` is pulled low | recovery (DR1) | `make overload`, `make overload-clear` (listed in `signoff/pending`) |
 
 Each corner and mismatch sample of the filter is listed in
 [doc/corners.rst](doc/corners.rst), which `make corners` writes, and the
@@ -134,7 +134,7 @@ project: its last line is the verdict, and only SIGNOFF PASS is signed off.
 | `make core` | draws `integ2`, runs the kit's DRC, LVS and extraction through `signoff`, and lists the CB2 coupling |
 | `make rules` | the project's own LU.b and wide-metal spacing check on the drawn `integ2` |
 | `make test` | the Tcl tests, the logic smoke bench on the RTL and the netlist, and a check that the array schematics match their generator |
-| `make crossings`, `make overload` | the crossings and the overload recovery, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
+| `make crossings`, `make overload`, `make overload-clear` | the crossings, the overload recovery and its clear by `en`, outside CI ([doc/crossings.rst](doc/crossings.rst)) |
 | `make ctrl-transistors` | the filter deck with the logic on the kit's transistor cells, outside CI (design notes) |
 | `signoff run signoff/notch.toml` | every locked row at tt, slow_cold and fast_hot, with the planted fault |
 | `signoff run signoff/integ2.toml` | DRC, LVS and the hold-phase margin of the drawn `integ2` at three corners, with the planted layout fault |
