@@ -101,8 +101,10 @@ logic-smoke: rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv $(SYNTH_DIR)/notch_ctrl.v
 # layout, crossings and rule checks
 include $(wildcard mk/*.mk)
 
-# Record that the logic on transistors stops ngspice in the filter deck
-# (outside CI).  The run is expected to end early with "timestep too small".
+# The filter deck with the logic on the kit's transistor cells, outside CI.
+# The first cut's counter stopped ngspice there with "timestep too small";
+# the present sequencer runs to the end but never releases the integrators
+# (doc/design_notes.rst).
 CTRL_STOP_DIR := $(BUILD)/ctrl-transistors
 
 .PHONY: ctrl-transistors

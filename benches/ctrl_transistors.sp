@@ -1,8 +1,9 @@
 ctrl_transistors: filter deck with notch_ctrl on the kit's transistor cells
 
 * Not a bench of the configuration.  It keeps the case that moved the logic
-* to gate level: with the synthesised cells on transistors in the filter
-* deck, ngspice stops with "timestep too small" within the first 40 us at tt.
+* to gate level.  With the first cut's 17-cell counter on transistors,
+* ngspice stopped with "timestep too small" within the first 40 us at tt.
+* The present sequencer runs to the stop time, but rst never falls.
 * The transistor notch_ctrl is read first, so it takes the place of the
 * gate-level one that harness.inc brings (ngspice keeps the first
 * definition of a subcircuit).

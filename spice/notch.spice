@@ -6,7 +6,8 @@
 .subckt notch inp inn outp outn clk en iref ready vdd vss
 
 * control, buffered onto the clock generator, the reset switches and the pin
-* The x2 buffers drive about 100 fF of reset-switch gates in under 1 ns.
+* The x2 buffers drive the reset switches of both integrators (28 um of NMOS
+* gate on rst, 30 um of PMOS gate on rstb).
 xctrl clk en run_q rst_q rstb_q ready_q vdd vss notch_ctrl
 xbrun run run_q vdd vss sg13g2_buf_2
 xbrst rst rst_q vdd vss sg13g2_buf_2
