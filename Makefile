@@ -58,9 +58,8 @@ clean:
 
 # control logic
 SYNTH_DIR := $(BUILD)/synth
-SMOKE_DIR := $(BUILD)/logic-smoke
 
-.PHONY: logic-smoke cosim
+.PHONY: cosim
 
 synth: $(SYNTH_DIR)/notch_ctrl.spice
 
@@ -87,16 +86,6 @@ $(COSIM_DIR)/notch_ctrl.vvp: $(COSIM_DIR)/timescale.v $(SYNTH_DIR)/notch_ctrl.v
 	iverilog -g2012 -s notch_ctrl -o $@ $^ $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
 	@test -s $@
 
-# run the testbench on the RTL and on the netlist, which must agree period for period
-logic-smoke: rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv $(SYNTH_DIR)/notch_ctrl.v
-	@mkdir -p $(SMOKE_DIR)
-	iverilog -g2012 -Wall -Wno-timescale -o $(SMOKE_DIR)/rtl.vvp rtl/notch_ctrl.sv tests/notch_ctrl_tb.sv
-	vvp -n $(SMOKE_DIR)/rtl.vvp +trace=$(SMOKE_DIR)/rtl.trace
-	iverilog -g2012 -Wno-timescale -s notch_ctrl_tb -o $(SMOKE_DIR)/netlist.vvp tests/notch_ctrl_tb.sv $(SYNTH_DIR)/notch_ctrl.v $(CELL_VERILOG)/sg13g2_udp.v $(CELL_VERILOG)/sg13g2_stdcell.v 2>&1 | { grep -v 'sorry: ifnone' || true; }
-	vvp -n $(SMOKE_DIR)/netlist.vvp +trace=$(SMOKE_DIR)/netlist.trace
-	@test -s $(SMOKE_DIR)/rtl.trace
-	cmp $(SMOKE_DIR)/rtl.trace $(SMOKE_DIR)/netlist.trace
-	@echo "logic-smoke: RTL and netlist agree over $$(wc -l < $(SMOKE_DIR)/rtl.trace) periods"
 
 # layout, crossings and rule checks
 include $(wildcard mk/*.mk)

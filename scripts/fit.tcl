@@ -441,13 +441,11 @@ proc fit::peak_magnitude {numerator denominator} {
     return [expr {max($best, [magnitude $numerator $denominator [expr {($low + $high) / 2.0}]])}]
 }
 
-# Fit the biquad to the sampled impulse response
-proc fit::impulse {samples min_tail max_residual} {
-    variable pi
+# Fit the biquad's coefficients to the sampled impulse response
+proc fit::coefficients {samples min_tail max_residual} {
     set vin [dict get $samples vin]
     set vod [dict get $samples vod]
     set edges [dict get $samples edge]
-    set fs [dict get $samples fs]
 
     # locate the pulse
     set start [median $vin]
@@ -526,11 +524,21 @@ proc fit::impulse {samples min_tail max_residual} {
     set zero_radius [expr {sqrt($a2 / $a0)}]
     set zero_angle [expr {atan2(sqrt(-$discriminant) / (2.0 * abs($a0)), -$a1 / (2.0 * $a0))}]
 
+    dict create numerator [list $a0 $a1 $a2] denominator [list 1.0 $b1 $b2] \
+        radius $radius theta $theta zero_radius $zero_radius zero_angle $zero_angle \
+        n0 $n0 amplitude $amplitude tail $tail residual $residual
+}
+
+# Fit the biquad to the sampled impulse response
+proc fit::impulse {samples min_tail max_residual} {
+    variable pi
+    set fs [dict get $samples fs]
+    set coefficients [coefficients $samples $min_tail $max_residual]
+    dict with coefficients {}
+
     # compute the figures
     lassign [root_pair $radius $theta $fs] fp qp
     lassign [root_pair $zero_radius $zero_angle $fs] fz
-    set numerator [list $a0 $a1 $a2]
-    set denominator [list 1.0 $b1 $b2]
     set hp [magnitude $numerator $denominator [expr {2.0 * $pi * $fp / $fs}]]
     set notch_frequency 250e3
     if {$notch_frequency >= $fs / 2.0} {

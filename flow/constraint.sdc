@@ -1,0 +1,31 @@
+# notch_ctrl constraints
+
+current_design notch_ctrl
+
+set clk_period 800.0
+
+# clock
+create_clock -name clk -period $clk_period [get_ports clk]
+# The setup margin covers the jitter of the chip's clock source over one
+# period, while hold only needs the skew margin within one edge.
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+set_input_transition 1.0 [get_ports clk]
+
+# enable
+# en is asynchronous to clk, and is never timed. Its fall clears every
+# flip-flop at once, and its rise is resampled by the two-flop synchroniser
+# (armed, run). Until run rises, every other flip-flop has its cleared value
+# at its D pin, so a release close to a clock edge changes nothing there.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports en]
+set_false_path -from [get_ports en]
+
+# outputs
+# Every output changes just after a rising edge of clk and feeds a kit
+# buffer (sg13g2_buf_2, 2.5 fF) beside the analog block it drives. It must
+# be settled at that buffer before clk falls and p1 begins, so half a period
+# is left to the buffer and clkgen, and the load adds 7.5 fF of wire to the
+# buffer's input.
+set_output_delay -max [expr {$clk_period / 2.0}] -clock clk [all_outputs]
+set_output_delay -min 0.0 -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
