@@ -230,3 +230,15 @@ integrators in the OTA's linear range. The threshold lies between 70 and
 the oscillation: with ``en`` low for 5 us, 250 us after the burst
 (``make overload-clear``), the output was back within 10 mV of its
 zero-input level from the reset on and stayed there.
+
+The router rejected the project's gate netlist of the logic
+-----------------------------------------------------------
+
+The first run of the stock OpenROAD flow on the netlist of ``make synth``
+stopped in detailed routing with DRT-0305. That netlist ties the D input
+of the synchroniser's first flip-flop (``armed``) to a literal 1, which
+has no driver to route from. The flow now synthesises ``rtl/notch_ctrl.sv``
+itself, which places a tie cell there. The ``logic`` bench still
+simulates the netlist of ``make synth``, the one that runs in the filter
+decks, so the routed netlist and the simulated one come from two
+syntheses of the same RTL.

@@ -55,7 +55,10 @@ from the second reading of the plan are listed after them.
        applied once the common mode has settled, not after ``ready``. The
        logic now runs at gate level in the whole-filter decks (DR13), so
        its cost is that of the Icarus simulation and the cap of 12
-       flip-flops is dropped (DR17). The fault is aimed at a short bench.
+       flip-flops is dropped (DR17). The model is split into ``model``
+       (the OTA's block deck and the model's HD3) and ``model_match`` (with
+       its own whole-filter run). Each planted fault is aimed at a short
+       bench.
      - The cost of one period at each corner and the wall time of the
        whole CI run, in the README.
    * - DR5
@@ -89,10 +92,11 @@ from the second reading of the plan are listed after them.
      - medium
      - ``en`` low clears every flip-flop asynchronously and forces every
        phase low; release is synchronous.
-     - ``make logic-smoke`` with clk held high and held low while ``en``
-       falls, on the RTL and on the synthesised netlist, whose outputs must
-       agree period for period; ``startup`` ramps the supply with ``en``
-       low.
+     - The ``logic`` bench (``logic_bench`` and ``logic_reset`` rows):
+       the testbench drops ``en`` with clk high, low and stopped, and the
+       reset test counts unknown outputs, both on the RTL and on the
+       synthesised netlist, whose outputs must agree period for period.
+       ``startup`` ramps the supply with ``en`` low.
    * - DR9
      - The transmission gates are weakest near vocm at slow_cold.
      - medium
