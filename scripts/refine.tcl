@@ -4,16 +4,11 @@
 # The design gain is the midpoint of the 1/A range of the gains given.
 
 source [file join [file dirname [info script]] sclinear.tcl]
+source [file join [file dirname [info script]] idealset.tcl]
 
 set targets {fp 100e3 fz 250e3 qp 30.0}
-
-# ideal set (A infinite) of the reference's Martin-Sedra type-I design,
-# with the hold capacitors of this design
-set ideal {C1 2.027 CF1 1 CB1 1 Ch1 3 C2 59.207 CB2 1 CF2 29.945 CF3 10.687 Ch2 30}
-
-# summing-node capacitance in units of each integrator: OTA input pair
-# (about 0.45 pF), switch junctions and plate wiring (estimates)
-set cpar {cpar1 0.5 cpar2 10.0}
+set ideal $idealset::caps
+set cpar $idealset::cpar
 
 proc errors {caps gain} {
     global targets cpar

@@ -1,0 +1,63 @@
+// Testbench of the real-number model
+
+`timescale 1ns / 1ps
+
+module notch_tb;
+    localparam real PERIOD = 800.0;
+    localparam real PI = 3.14159265358979323846;
+
+    logic clk = 0;
+    real u = 0.0;
+    real vout, v1;
+
+    notch_model dut (.clk(clk), .u(u), .vout(vout), .v1(v1));
+
+    initial begin
+        string out_path, stimulus;
+        int periods, at, fd;
+        real amplitude, frequency, edge_time;
+        real lag;
+
+        // read the run settings
+        if (!$value$plusargs("out=%s", out_path))
+            $fatal(1, "notch_tb: give +out=FILE");
+        if (!$value$plusargs("periods=%d", periods) || periods < 1)
+            $fatal(1, "notch_tb: give +periods=N");
+        if (!$value$plusargs("stimulus=%s", stimulus))
+            $fatal(1, "notch_tb: give +stimulus=tone or +stimulus=impulse");
+        if (!$value$plusargs("amplitude=%g", amplitude))
+            $fatal(1, "notch_tb: give +amplitude=VOLTS");
+        if (stimulus == "tone") begin
+            if (!$value$plusargs("frequency=%g", frequency) || frequency <= 0.0)
+                $fatal(1, "notch_tb: give +frequency=HZ");
+        end else if (stimulus == "impulse") begin
+            if (!$value$plusargs("at=%d", at) || at < 0 || at >= periods)
+                $fatal(1, "notch_tb: give +at=N within the run");
+        end else begin
+            $fatal(1, "notch_tb: unknown stimulus %s", stimulus);
+        end
+        lag = 0.0;
+        fd = $fopen(out_path, "w");
+        if (fd == 0)
+            $fatal(1, "notch_tb: cannot write %s", out_path);
+        $fdisplay(fd, "n time u vout v1");
+
+        // Set each period's input in p1, so that it holds through p2 and at
+        // the falling edge where p2 ends.
+        for (int n = 0; n < periods; n++) begin
+            #(PERIOD / 4 - lag);
+            if (stimulus == "tone")
+                u = amplitude * $sin(2.0 * PI * frequency * n * PERIOD * 1e-9);
+            else
+                u = (n == at) ? amplitude : 0.0;
+            #(PERIOD / 4) clk = 1;
+            #(PERIOD / 2) clk = 0;
+            edge_time = $realtime;
+            #1;
+            $fdisplay(fd, "%0d %.6e %.15e %.15e %.15e", n, edge_time * 1e-9, u, vout, v1);
+            lag = 1.0;
+        end
+        $fclose(fd);
+        $finish;
+    end
+endmodule
