@@ -2,10 +2,11 @@
 # the response and distortion of the model over OTA gains of 40 dB to 80 dB
 MODEL_DIR    := $(BUILD)/model
 MODEL_CONFIG ?= $(CONFIG)
+MODEL_COMMIT  = $(shell git rev-parse --short HEAD)
 
 .PHONY: model
 model: netlists
 	@mkdir -p $(MODEL_DIR) doc/plots
 	signoff sim $(MODEL_CONFIG) model --samples 0 --out $(MODEL_DIR)/runs > $(MODEL_DIR)/sim.log 2>&1; status=$$?; cat $(MODEL_DIR)/sim.log; exit $$status
-	tclsh scripts/model_sweep.tcl $(MODEL_DIR)/runs/spec/model $(MODEL_DIR)/sweep doc/model.rst
-	gnuplot -e "data='$(MODEL_DIR)/sweep'; plots='doc/plots'; run='make model at $(shell git rev-parse --short HEAD)'" scripts/model_plots.gp
+	tclsh scripts/model_sweep.tcl $(MODEL_DIR)/runs/spec/model $(MODEL_DIR)/sweep doc/model.rst $(MODEL_COMMIT)
+	gnuplot -e "data='$(MODEL_DIR)/sweep'; plots='doc/plots'; run='make model at $(MODEL_COMMIT)'" scripts/model_plots.gp

@@ -1,8 +1,9 @@
 # Response and distortion of the real-number model over OTA gain
 #
-# usage: tclsh scripts/model_sweep.tcl RUNS DATA DOC
+# usage: tclsh scripts/model_sweep.tcl RUNS DATA DOC COMMIT
 # RUNS holds one folder per corner from the model bench (model.params in each),
-# DATA receives the tables that scripts/model_plots.gp draws, DOC the record.
+# DATA receives the tables that scripts/model_plots.gp draws, DOC the record,
+# COMMIT names the commit of the sources that made it.
 
 source [file join [file dirname [file normalize [info script]]] modelbench.tcl]
 
@@ -11,11 +12,11 @@ set amplitudes {0.1 0.2 0.4 0.6 0.8 1.0 1.2}
 set corners {tt slow_cold fast_hot}
 set command "make model"
 
-if {$argc != 3} {
-    puts stderr "usage: tclsh scripts/model_sweep.tcl RUNS DATA DOC"
+if {$argc != 4 || [lindex $argv 3] eq ""} {
+    puts stderr "usage: tclsh scripts/model_sweep.tcl RUNS DATA DOC COMMIT"
     exit 2
 }
-lassign $argv runs data doc
+lassign $argv runs data doc commit
 file mkdir $data
 
 # Return |H| in dB and its phase in degrees at each frequency, from an impulse
@@ -114,7 +115,7 @@ puts $channel "integrators one clock phase at a time, with the OTA as its transf
 puts $channel "from the ``ota_curve`` block deck and the capacitors of the capacitor"
 puts $channel "table. Every figure on this page comes from the model, with each corner's"
 puts $channel "curve taken from the schematic netlists in the \`\`model\`\` bench runs of"
-puts $channel "\`\`$command\`\`. Each curve is moved to the OTA gains below by scaling its"
+puts $channel "\`\`$command\`\` at commit $commit. Each curve is moved to the OTA gains below by scaling its"
 puts $channel "input axis, so its shape and output swing stay those of its corner."
 puts $channel ""
 puts $channel "Measured curves"
