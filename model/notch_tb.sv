@@ -14,7 +14,7 @@ module notch_tb;
 
     initial begin
         string out_path, stimulus;
-        int periods, at, fd;
+        int periods, at, fd, first, last;
         real amplitude, frequency, edge_time;
         real lag;
 
@@ -30,6 +30,14 @@ module notch_tb;
         if (stimulus == "tone") begin
             if (!$value$plusargs("frequency=%g", frequency) || frequency <= 0.0)
                 $fatal(1, "notch_tb: give +frequency=HZ");
+
+            // a burst from period first up to period last, else the whole run
+            if (!$value$plusargs("first=%d", first))
+                first = 0;
+            if (!$value$plusargs("last=%d", last))
+                last = periods;
+            if (first < 0 || last <= first)
+                $fatal(1, "notch_tb: the burst must start at 0 or later and end after it starts");
         end else if (stimulus == "impulse") begin
             if (!$value$plusargs("at=%d", at) || at < 0 || at >= periods)
                 $fatal(1, "notch_tb: give +at=N within the run");
@@ -47,7 +55,7 @@ module notch_tb;
         for (int n = 0; n < periods; n++) begin
             #(PERIOD / 4 - lag);
             if (stimulus == "tone")
-                u = amplitude * $sin(2.0 * PI * frequency * n * PERIOD * 1e-9);
+                u = (n >= first && n < last) ? amplitude * $sin(2.0 * PI * frequency * n * PERIOD * 1e-9) : 0.0;
             else
                 u = (n == at) ? amplitude : 0.0;
             #(PERIOD / 4) clk = 1;

@@ -6,9 +6,11 @@
 # COMMIT names the commit of the sources that made it.
 
 source [file join [file dirname [file normalize [info script]]] modelbench.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches overload_post.tcl]
 
 set gains {40 50 60 70 80}
 set amplitudes {0.1 0.2 0.4 0.6 0.8 1.0 1.2}
+set overloads {0.03 0.05 0.07 0.1}
 set corners {tt slow_cold fast_hot}
 set command "make model"
 
@@ -60,6 +62,7 @@ for {set k 0} {$k <= 160} {incr k} {
 set vvp [modelbench::compile $data]
 set summary {}
 set measured {}
+set overload {}
 foreach corner $corners {
     set params [file join $runs $corner model.params]
     set base [modelparams::load $params]
@@ -100,6 +103,26 @@ foreach corner $corners {
         dict set summary $corner $gain [dict merge $figures [dict create gain_db $gain_db]]
     }
     write_table [file join $data qp_gain_$corner.dat] "gain_db fp_khz qp" [lsort -real -index 0 $qp_rows]
+
+    # Overload at fp for 100 us after 50 quiet periods, then 750 periods to
+    # recover, judged as the overload bench judges the transistors.
+    foreach vpp $overloads {
+        puts "model_sweep: $corner, overload of $vpp Vpp at fp"
+        set samples [modelbench::simulate $vvp $params [file join $data overload.txt] \
+                         stimulus tone amplitude [expr {$vpp / 2.0}] frequency 100e3 \
+                         first 50 last 175 periods 925]
+        set edges [dict get $samples edge]
+        set half [expr {[dict get $samples period] / 2.0}]
+        set start [expr {[lindex $edges 50] - $half}]
+        set end [expr {[lindex $edges 174] + $half}]
+        if {[catch {overload::recovery $samples $start $end 0.01 25 50} result]} {
+            if {![string match "the output has not recovered*" $result]} {
+                error $result
+            }
+            set result [dict create recovery_us none]
+        }
+        dict set overload $corner $vpp [dict get $result recovery_us]
+    }
 }
 
 # record
@@ -161,6 +184,30 @@ foreach corner $corners {
         puts $channel [format "     - %.2f kHz" [dict get $row fz_khz]]
         puts $channel [format "     - %.2f dB" [dict get $row hp_db]]
         puts $channel [format "     - %.1f dBc" [dict get $row hd3_dbc]]
+    }
+}
+puts $channel ""
+puts $channel "Overload"
+puts $channel "--------"
+puts $channel ""
+puts $channel "A tone at fp for 100 us, then none. The recovery is the time from the"
+puts $channel "end of the burst to the first output sample from which every later one"
+puts $channel "stays within 10 mV, as \`\`make overload\`\` measures it on the"
+puts $channel "transistors. \"none\" means the output was still outside that band 600 us"
+puts $channel "after the burst."
+puts $channel ""
+puts $channel ".. list-table::"
+puts $channel "   :header-rows: 1"
+puts $channel ""
+puts $channel "   * - corner curve"
+foreach vpp $overloads {
+    puts $channel [format "     - %.0f mVpp" [expr {$vpp * 1e3}]]
+}
+foreach corner $corners {
+    puts $channel "   * - $corner"
+    foreach vpp $overloads {
+        set time [dict get $overload $corner $vpp]
+        puts $channel [expr {$time eq "none" ? "     - none" : [format "     - %.0f us" $time]}]
     }
 }
 puts $channel ""
