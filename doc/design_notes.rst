@@ -220,16 +220,32 @@ decay time Qp/(pi fp) = 95 us. In a scratch run saved to 260 us, both
 integrators swung rail to rail, and integrator 2's summing nodes sat up to
 0.25 V off vicm for whole phases, with spikes to −0.1 V that forward-bias
 the switch junctions, so both OTAs were saturated for whole phases. The
-mechanism has not been proven. One candidate is the Nagaraj hold
-capacitors, which store the OTA's input error at the end of each phase and
-feed it back in the next, an error that is no longer small once the OTA
-saturates. A fix needs a circuit change and its own review: a reset of the
-integrators when an output saturates, or a clamp that keeps the
-integrators in the OTA's linear range. The threshold lies between 70 and
-100 mVpp at fp, against the 30 mVpp of the input range. A low ``en`` ends
-the oscillation: with ``en`` low for 5 us, 250 us after the burst
-(``make overload-clear``), the output was back within 10 mV of its
-zero-input level from the reset on and stayed there.
+threshold lies between 70 and 100 mVpp at fp, against the 30 mVpp of the
+input range. A low ``en`` ends the oscillation: with ``en`` low for 5 us,
+250 us after the burst (``make overload-clear``), the output was back
+within 10 mV of its zero-input level from the reset on and stayed there.
+
+The real-number model, whose OTA is the measured transfer curve, gives
+the same result (``make model``, overload table of ``doc/model.rst``): at
+tt 306, 351 and 386 us for 30, 50 and 70 mVpp, and no recovery from
+100 mVpp (the slow_cold and fast_hot curves give the same within 6 us,
+and no recovery from 100 mVpp either), with both integrators swinging to the curve's ±1.15 V limit in
+a cycle of 12.5 periods. The OTA's incremental gain falls from 57 dB near
+zero to about 35 dB at 0.7 V and 23 dB at 0.9 V of differential output,
+so in the swing beyond about 0.7 V each hold phase stores an input error
+that is no longer small, and the loop keeps its energy. Trials on a
+scratch copy of the model, in which an integrator's output was held at
+±X V after each phase with its summing node put back at −X/A (a limiter
+that removes the excess charge, which the circuit does not have), were
+run with a 100 mVpp burst at tt. With X = 1.0 V or 0.8 V on either or
+both integrators the cycle went on at the limit. With X = 0.7 V or 0.6 V
+on either integrator the output was within 5 mV of zero in the last 125
+periods. The fix is therefore to hold an integrator below about 0.7 V of
+differential output, or to reset the integrators when the output leaves
+that range: for example an overload comparator sampled at the end of p2
+that drives the sequencer's reset, with the normal output peak at 0.4 V.
+Both are circuit changes that need their own review, so the item stays
+open in ``signoff/pending``.
 
 The router rejected the project's gate netlist of the logic
 -----------------------------------------------------------

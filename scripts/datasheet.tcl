@@ -255,7 +255,7 @@ proc datasheet::bench_view {signoff bench places} {
         return [list model {} 0]
     }
     switch -- $bench {
-        logic {return [list RTL {} 0]}
+        logic {return [list "RTL and gate netlist" {} 0]}
         flow {return [list "routed netlist" {} 0]}
     }
     set views {}
@@ -621,8 +621,12 @@ proc datasheet::document {settings config rows report pending readme} {
     append text "- *integ2 extracted, rest schematic*: integrator 2 from the netlist\n"
     append text "  extracted from its layout, every other block from its schematic.\n"
     append text "- *schematic*: every block from its schematic.\n"
-    append text "- *model*, *RTL*, *routed netlist*: the real-number model, the control\n"
-    append text "  logic's RTL and the routed netlist of the OpenROAD flow.\n"
+    append text "- *model*: the real-number model, with the OTA's transfer curve from its\n"
+    append text "  schematic at the corner (\`model_match\` also runs the whole filter with\n"
+    append text "  integrator 2 extracted).\n"
+    append text "- *RTL and gate netlist*: the control logic's RTL and its synthesised\n"
+    append text "  netlist with the kit's cell models, both in Icarus.\n"
+    append text "- *routed netlist*: the netlist routed by the OpenROAD flow.\n"
     append text "- *not run*: the run has no value for the row (see the open items).\n\n"
     if {[llength $gate_benches] > 0} {
         append text "The benches [words [lmap name $gate_benches {expr {"`$name`"}}]] run the\n"

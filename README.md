@@ -29,7 +29,12 @@ refined capacitor table are in [doc/integrators.rst](doc/integrators.rst).
 
 Integrator 2 is drawn. Every bench that holds it simulates its extracted
 netlist (capacitance only, parallel fingers merged), and every other block
-comes from its schematic. The run that made each figure is named beside it.
+comes from its schematic. The model rows come from the real-number model,
+whose OTA curve comes from the schematic at each corner. The run that made
+each figure is named beside it. `signoff run signoff/notch.toml` in CI at
+commit 1be5f69 signed the whole table off (SIGNOFF PASS), and
+[doc/datasheet.md](doc/datasheet.md) lists every row at each corner from
+that run.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -50,7 +55,12 @@ comes from its schematic. The run that made each figure is named beside it.
 | dynamic range, .noise estimate | 43.6 to 45.6 dB | 66 dB (stretch) | `noise` in `signoff run` (schematic fixtures of both integrators) |
 | `integ2` layout | 519.8 µm × 249.7 µm, DRC clean, LVS match, CB2 coupling 0.041 fF | coupling at most 0.15 fF | `make core`, `signoff run signoff/integ2.toml` |
 | crossings | every row met at five crossings | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)) |
-| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle until `en` is pulled low | recovery (DR1) | `make overload`, `make overload-clear` (listed in `signoff/pending`) |
+| HD3, 20 kHz at 0.8 Vpp out (model) | −94.3 dBc (tt), −98.5 dBc (slow_cold), −92.2 dBc (fast_hot) | at most −60 dBc | `model` in `signoff run`, with each corner's OTA curve from the schematic |
+| Qp, model against transistors | model 30.07 / 30.06 / 30.08 against 29.89 / 29.87 / 29.87, so 0.61 / 0.64 / 0.68 % | at most 3 % | `model_match` in `signoff run` (tt / slow_cold / fast_hot) |
+| model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` in `signoff run` |
+| control logic | 0 failed checks (1281 on each of RTL and netlist, traces equal), 0 unknown outputs after reset | 0, 0 | `logic` in `signoff run` |
+| routed control logic, 5 % derate | setup slack 397.7 ns (slow) and 398.7 ns (fast), hold slack 0.351 ns (slow) and 0.089 ns (fast), 0 routing violations | at least 0 ns, 0 violations | `flow` in `signoff run` |
+| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle until `en` is pulled low (the model agrees) | recovery (DR1) | `make overload`, `make overload-clear`, `make model` (listed in `signoff/pending`) |
 
 Each corner and mismatch sample of the filter is listed in
 [doc/corners.rst](doc/corners.rst), which `make corners` writes, and the
@@ -71,6 +81,39 @@ reset switches and the `ready` pin. An unknown logic output stops the deck
 with an error, and each deck prints the periods from `run` to the release of
 the integrators (`ready_periods` too in `tone`), which rows of the project
 hold at every corner. `filter_half` drives clk with 5 ns edges.
+
+The `logic` bench runs the testbench of `notch_ctrl`
+([benches/logic/notch_ctrl_tb.sv](benches/logic/notch_ctrl_tb.sv): start-up,
+`en` falling with clk high, low and stopped, a short `en` pulse, the counts to
+the release and to `ready`) and a reset test that counts unknown outputs,
+both on the RTL and on the synthesised netlist with the kit's cell models.
+Its `failures` also count the periods in which the two traces differ. The
+`flow` bench runs the kit's stock OpenROAD flow on the RTL
+([flow/config.mk](flow/config.mk), die 160 µm × 160 µm), then times the
+routed database with its extracted parasitics at the slow (1.08 V, 125 °C)
+and fast (1.32 V, −40 °C) Liberty corners, one at a time, with a 5 %
+derate early and late. `en` is a false path, because it clears every
+flip-flop at once and its release is resampled, and each output is given
+half a period to reach `clkgen` and the reset switches. The flow
+synthesises the RTL itself, so the routed netlist is a second synthesis of
+the one that the filter decks and the `logic` bench simulate (design notes).
+
+## Real-number model
+
+[model/notch_model.sv](model/notch_model.sv) solves each integrator's
+charge equation ([doc/integrators.rst](doc/integrators.rst)) once a clock
+phase, with the OTA as its measured transfer curve (differential output
+against differential input) and the capacitors of the capacitor table. The
+`model` bench runs the OTA with its CMFB and bias at the corner, loaded as
+in integrator 2 ([benches/ota_curve.sp](benches/ota_curve.sp), a staircase
+of input steps in the closed loop), writes the curve, its gain and the
+OTA's input capacitance into the model's parameters, and runs the model
+with a 20 kHz tone at 0.8 Vpp differential output. `model_match` also runs
+the whole-filter deck at the corner and compares the two Qp values, and
+`model_ideal` compares the model with the ideal biquad of the capacitors.
+`make model` sweeps the response and HD3 over OTA gains of 40 dB to 80 dB
+and runs the overload recovery with each corner's curve
+([doc/model.rst](doc/model.rst)).
 
 ## Ports
 
@@ -116,8 +159,10 @@ fast_hot is the slowest corner and lies just above the budget of 1.5 s. The
 crossings cost 1.29 s to 1.51 s a period ([doc/crossings.rst](doc/crossings.rst)).
 Merging the extracted fingers of integrator 2 (166 transistors into 48)
 roughly halved the cost of the filter deck on its extracted netlist (4.8 min against 9.5 min at tt, both on a loaded machine). The `tone` deck is 662 periods
-long and sets the wall time of CI. The whole of `.ci/run` took 1421 s on a
-clean clone on eight cores, with one other simulation running beside it.
+long and sets the wall time of CI (931 s to 979 s a corner in the CI run at
+commit 1be5f69). `model_match` runs its own filter deck at each corner and
+took 331 s to 374 s, and the OpenROAD flow 67 s. The whole of `.ci/run`
+took 1467 s on a clean clone on eight cores.
 
 ## Building and checking
 
