@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 
 BUILD    := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES   := ota cmfb bias clkgen sw_vg tg_out carray1 carray2
+LEAVES   := ota cmfb bias clkgen sw_vg tg_out carray1 carray2 ovdet
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 CONFIG   := signoff/notch.toml
 

@@ -2,13 +2,13 @@
 
 * The kit's cells on transistors stop ngspice in long transients (the gate
 * current terms of its MOS model), so the synthesised netlist runs in Icarus
-* with the kit's Verilog cell models.  clk and en cross at one threshold,
+* with the kit's Verilog cell models.  Every input crosses at one threshold,
 * vdd/2, because a band between two thresholds posts an unknown level that
 * the kit's flip-flop primitives latch.  The logic's outputs reach the
 * filter through the kit's buffer cells on transistors (spice/notch.spice).
-.subckt notch_ctrl clk en run rst rst_n ready vdd vss
-ain [clk en] [dclk den] ctrl_in
-actrl [dclk den] [drun drst drst_n dready] ctrl_gates
+.subckt notch_ctrl clk en ovl_p ovl_n run rst rst_n ready vdd vss
+ain [clk en ovl_p ovl_n] [dclk den dovl_p dovl_n] ctrl_in
+actrl [dclk den dovl_p dovl_n] [drun drst drst_n dready] ctrl_gates
 aout [drun drst drst_n dready] [run rst rst_n ready] ctrl_out
 
 * flag an unknown output: 1 V while any output is unknown, else 0 V

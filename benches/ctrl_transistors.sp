@@ -6,13 +6,14 @@ ctrl_transistors: filter deck with notch_ctrl on the kit's transistor cells
 * The present sequencer runs to the stop time, but rst never falls.
 * The transistor notch_ctrl is read first, so it takes the place of the
 * gate-level one that harness.inc brings (ngspice keeps the first
-* definition of a subcircuit).
+* definition of a subcircuit).  It is wrapped with ovl_p and ovl_n tied low,
+* so that no overload restart enters this case.  The cells are included
+* inside the wrapper, where their own notch_ctrl is a local subcircuit.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
-.include ../build/synth/notch_ctrl.spice
 .include ../build/xschem/ota.spice
 .include ../build/xschem/cmfb.spice
 .include ../build/xschem/bias.spice
@@ -21,8 +22,15 @@ ctrl_transistors: filter deck with notch_ctrl on the kit's transistor cells
 .include ../build/xschem/tg_out.spice
 .include ../build/xschem/carray1.spice
 .include ../build/xschem/carray2.spice
+.include ../build/xschem/ovdet.spice
 .param vdd = 1.2
 .temp 27
+
+* transistor notch_ctrl without the overload inputs
+.subckt notch_ctrl clk en ovl_p ovl_n run rst rst_n ready vdd vss
+xcells clk en vss vss run rst rst_n ready vdd vss notch_ctrl
+.include ../build/synth/notch_ctrl.spice
+.ends notch_ctrl
 
 .param tramp = 1u ten = 3.2u duty = 0.5 shift = 0 tedge = 1n
 .include harness.inc

@@ -39,6 +39,12 @@ meas tran t_release when v(xdut.rst)=$&vhalf fall=1
 let release_periods = (t_release - t_run)/tclk
 echo "release_periods = $&release_periods"
 
+* no restart of the integrators after the release
+let tafter = t_release + tclk
+meas tran rst_after max v(xdut.rst) from=$&tafter to=$&tstop
+let restarted = rst_after gt vhalf
+echo "restarted = $&restarted"
+
 * supply current over whole periods of the tail
 let tfrom = timp + 2*tclk
 let tto = tfrom + 120*tclk

@@ -86,6 +86,9 @@ foreach corner {slow fast} {
 }
 puts [format "flow: derate read back, late %.4f %% and early %.4f %% (slow), late %.4f %% and early %.4f %% (fast)" {*}$applied]
 
+puts [format "flow: half-period path of the overload synchroniser, setup slack %.4f ns (slow), %.4f ns (fast)" \
+  [dict get $timing(slow) half_period_slack] [dict get $timing(fast) half_period_slack]]
+
 foreach corner {slow fast} {
   puts [format "setup_slack_${corner}_ns = %.4f" [dict get $timing($corner) setup_slack]]
   puts [format "hold_slack_${corner}_ns = %.4f" [dict get $timing($corner) hold_slack]]

@@ -14,6 +14,7 @@ startup: supply ramp with en low, enable, then re-enable at a tone peak
 .csparam ten = {ten + 0.3*tclk}
 .csparam ten2 = {ten2 + 0.3*tclk}
 .csparam ttone = {ttone}
+.csparam tdrop = {tdrop}
 .param pk = 0.1925
 ven ens 0 pwl(0 0 {ten + 0.3*tclk} 0 {ten + 0.3*tclk + 2n} {vdd} {tdrop} {vdd} {tdrop + 2n} 0 {ten2 + 0.3*tclk} 0 {ten2 + 0.3*tclk + 2n} {vdd})
 
@@ -55,5 +56,15 @@ meas tran t_run when v(xdut.run)=$&vhalf rise=1
 meas tran t_release when v(xdut.rst)=$&vhalf fall=1
 let release_periods = (t_release - t_run)/tclk
 echo "release_periods = $&release_periods"
+
+* no restart of the integrators after either release, until en falls and
+* after it rises again
+meas tran t_release_again when v(xdut.rst)=$&vhalf fall=2
+let tafter = t_release + tclk
+meas tran rst_after max v(xdut.rst) from=$&tafter to=$&tdrop
+let tafter_again = t_release_again + tclk
+meas tran rst_after_again max v(xdut.rst) from=$&tafter_again to=$&tstop
+let restarted = (rst_after gt vhalf) + (rst_after_again gt vhalf)
+echo "restarted = $&restarted"
 .endc
 .end

@@ -45,6 +45,12 @@ meas tran t_run when v(xdut.run)=$&vhalf rise=1
 meas tran t_release when v(xdut.rst)=$&vhalf fall=1
 let release_periods = (t_release - t_run)/tclk
 echo "release_periods = $&release_periods"
+
+* no restart of the integrators after the release
+let tafter = t_release + tclk
+meas tran rst_after max v(xdut.rst) from=$&tafter to=$&tstop
+let restarted = rst_after gt vhalf
+echo "restarted = $&restarted"
 meas tran t_ready when v(ready)=$&vhalf rise=1
 let ready_periods = (t_ready - t_release)/tclk
 echo "ready_periods = $&ready_periods"

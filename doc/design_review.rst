@@ -228,3 +228,73 @@ Second reading
      - ``startup`` presets the CMFB control nodes towards opposite rails
        and the integrator halves unequally, and re-enables at the peak of
        a 0.8 Vpp output tone; it prints the worse settling time.
+
+Overload restart
+----------------
+
+The overload finding of DR1 left the filter in a limit cycle after 0.1 Vpp
+at fp. The change adds ``ovdet``, two comparators that flag an output below
+``vicm`` (a differential output beyond 2(vocm − vicm), about 0.7 V), and
+lets ``notch_ctrl`` restart the reset of the integrators on a flag. The
+plan of the change was read against the specification by a reviewer who
+had no part in it, who checked the cases below on the transistor records
+of the last sign-off run and on the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR18
+     - Sampled at clk rising (end of p1, integrator 2 holding), the
+       ``tone`` record at slow_cold reaches 0.661 V against a 0.658 V
+       trip, so normal operation would restart. The valid output at the
+       end of p2 peaks at 0.379 V.
+     - high
+     - The flags are sampled on clk falling (end of p2), then by a second
+       flip-flop on clk rising. The comparator must clear a p1 excursion
+       within 100 ns.
+     - ``ovdet`` bench (``clear_ns``), the ``no_restart_*`` rows.
+   * - DR19
+     - ``release_*`` and ``ready_tone`` measure only the first crossing,
+       so a false restart after the release passes every row.
+     - high
+     - Each whole-filter deck prints ``restarted``, the peak of ``rst``
+       from one period after each release to the end.
+     - ``no_restart_filter`` (corners and 8 mismatch samples),
+       ``no_restart_filter_half``, ``no_restart_tone``,
+       ``no_restart_startup``.
+   * - DR20
+     - A trip row from 0.55 V would pass a detector that fires on the p1
+       excursion of 0.66 V to 0.73 V.
+     - medium
+     - The trip rows are set from the end of p2: at least 0.5 V against
+       0.41 V of valid output, at most 0.95 V against the 1.1 V of the
+       cycle, over corners and mismatch.
+     - ``ovdet`` bench at every corner and over 8 mismatch samples.
+   * - DR21
+     - A 120 kHz tone switched on abruptly at 0.46 Vpp (0.8 Vpp out) goes
+       into the cycle in the model, and restarts repeat while it stays.
+     - medium
+     - The input range is the explicit list of the port table. ``ready``
+       falls at a restart and stays low while an overloading input
+       persists.
+     - ``make overload`` (outside CI); the port table in the README.
+   * - DR22
+     - Two comparators add about 8 % of the devices of the whole-filter
+       deck, so the cost of a period rises by about as much.
+     - low
+     - The cost is measured again with the detector in.
+     - The cost of one period at each corner and the CI wall time, in
+       the README.
+   * - DR23
+     - The comparator outputs drove only the ideal adc_bridge, and the
+       reset test could leave the new inputs undriven.
+     - low
+     - Each flag drives a kit ``sg13g2_buf_1`` on transistors, and the
+       reset test drives both inputs at both levels.
+     - ``ovdet`` bench with that load; the ``logic`` reset test.

@@ -20,6 +20,14 @@ set_input_transition 1.0 [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports en]
 set_false_path -from [get_ports en]
 
+# overload detector
+# ovl_p and ovl_n come from comparators that run asynchronously to clk, so
+# they are never timed. Their OR is sampled on the falling edge of clk, at the
+# end of p2, and resampled on the next rising edge before anything uses it.
+# The half-period path between those two flip-flops stays timed.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {ovl_p ovl_n}]
+set_false_path -from [get_ports {ovl_p ovl_n}]
+
 # outputs
 # Every output changes just after a rising edge of clk and feeds a kit
 # buffer (sg13g2_buf_2, 2.5 fF) beside the analog block it drives. It must

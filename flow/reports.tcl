@@ -53,6 +53,16 @@ proc flowreport::arrival {lines title} {
   error "no data arrival time in \"$title\""
 }
 
+# slack of the first path of a report
+proc flowreport::path_slack {lines title} {
+  foreach line $lines {
+    if {[regexp {^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$} $line -> value]} {
+      return [number $value "slack of $title"]
+    }
+  }
+  error "no slack in \"$title\""
+}
+
 proc flowreport::worst_slack {lines kind} {
   set values {}
   foreach line $lines {
@@ -66,7 +76,8 @@ proc flowreport::worst_slack {lines kind} {
   return [lindex $values 0]
 }
 
-# slacks of one corner, and the derate read back from the path arrivals
+# slacks of one corner, the half-period path of the overload synchroniser
+# included, and the derate read back from the path arrivals
 proc flowreport::timing {text} {
   foreach check {setup hold} {
     set plain [arrival [section $text "$check path without derate"] "$check path without derate"]
@@ -76,10 +87,12 @@ proc flowreport::timing {text} {
     }
     set ratio($check) [expr {$derated / $plain}]
   }
+  set half [section $text "half-period path with derate"]
   set slack [section $text "worst slack with derate"]
   dict create \
     setup_slack [worst_slack $slack max] \
     hold_slack [worst_slack $slack min] \
+    half_period_slack [path_slack $half "half-period path with derate"] \
     late_pct [expr {($ratio(setup) - 1.0) * 100.0}] \
     early_pct [expr {(1.0 - $ratio(hold)) * 100.0}]
 }

@@ -60,6 +60,16 @@ report_checks -path_delay max -from $setup_from -to $setup_to -format full_clock
 puts "== hold path with derate"
 report_checks -path_delay min -from $hold_from -to $hold_to -format full_clock_expanded -digits 6
 
+# the overload synchroniser's only flip-flop on the falling edge of clk
+set falling [all_registers -fall_clock clk -cells]
+if {[llength $falling] != 1} {
+  puts "timing: [llength $falling] flip-flops on the falling edge of clk, expected 1"
+  exit 1
+}
+puts "timing: falling-edge flip-flop [get_full_name [lindex $falling 0]]"
+puts "== half-period path with derate"
+report_checks -path_delay max -from $falling -format full_clock_expanded -digits 6
+
 puts "== worst slack with derate"
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4

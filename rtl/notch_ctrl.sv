@@ -6,6 +6,8 @@ module notch_ctrl #(
 ) (
   input  logic clk,
   input  logic en,
+  input  logic ovl_p,
+  input  logic ovl_n,
   output logic run,
   output logic rst,
   output logic rst_n,
@@ -17,6 +19,9 @@ module notch_ctrl #(
 
   logic             armed;
   logic [WIDTH-1:0] count;
+  logic             overload_sample;
+  logic             overload;
+  logic             restart;
 
   // synchronise the release of en
   // A low en clears every flip-flop at once.  Only armed can leave its clear
@@ -31,15 +36,41 @@ module notch_ctrl #(
     end
   end
 
+  // synchronise the overload
+  // Sample the detector on the falling edge of clk only.  In p1 the output
+  // of a normally working filter can pass the detector's threshold, and it
+  // is valid only at the end of p2.  The rising edge resamples it half a
+  // period later.
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) overload_sample <= 1'b0;
+    else     overload_sample <= ovl_p | ovl_n;
+  end
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) overload <= 1'b0;
+    else     overload <= overload_sample;
+  end
+
+  // restart from released integrators only
+  // An overload is ignored while rst is high, so neither the arbitrary charge
+  // at start-up nor a sample still in the synchroniser at a restart can start
+  // another one.
+  assign restart = run && !rst && overload;
+
   // count periods from run until ready
   always_ff @(posedge clk or negedge en) begin
     if (!en)                 count <= '0;
+    else if (restart)        count <= '0;
     else if (run && !ready)  count <= count + 1'b1;
   end
 
   // release the integrators, then raise ready
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
+      rst_n <= 1'b0;
+      rst   <= 1'b1;
+      ready <= 1'b0;
+    end else if (restart) begin
       rst_n <= 1'b0;
       rst   <= 1'b1;
       ready <= 1'b0;

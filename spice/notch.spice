@@ -8,7 +8,7 @@
 * control, buffered onto the clock generator, the reset switches and the pin
 * The x2 buffers drive the reset switches of both integrators (28 um of NMOS
 * gate on rst, 30 um of PMOS gate on rstb).
-xctrl clk en run_q rst_q rstb_q ready_q vdd vss notch_ctrl
+xctrl clk en ovl_p ovl_n run_q rst_q rstb_q ready_q vdd vss notch_ctrl
 xbrun run run_q vdd vss sg13g2_buf_2
 xbrst rst rst_q vdd vss sg13g2_buf_2
 xbrstb rstb rstb_q vdd vss sg13g2_buf_2
@@ -17,6 +17,11 @@ xclk clk run p1 p1b p2 p2b p1d p1db p2d p2db vdd vss clkgen
 
 * bias and references
 xbias iref bp bpc bnc bref vocm vicm vdd vss bias
+
+* overload flags, sampled by the logic at the end of p2
+xovd outp outn vicm bp ovl_pa ovl_na vdd vss ovdet
+xbovp ovl_p ovl_pa vdd vss sg13g2_buf_1
+xbovn ovl_n ovl_na vdd vss sg13g2_buf_1
 
 * integrators
 xint1 inp inn outp outn v1p v1n p1 p1b p2 p2b p1d p1db p2d p2db

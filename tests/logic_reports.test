@@ -18,7 +18,18 @@ test timing-known "slacks and derate of a real corner log" -body {
   set timing [flowreport::timing [case logic_timing_slow.txt]]
   list [dict get $timing setup_slack] [dict get $timing hold_slack] \
     [format %.3f [dict get $timing late_pct]] [format %.3f [dict get $timing early_pct]]
-} -result {397.7169 0.3507 5.000 5.000}
+} -result {398.2317 0.3661 5.000 5.000}
+
+test timing-half-period "slack of the falling-edge flip-flop's half-period path" -body {
+  dict get [flowreport::timing [case logic_timing_slow.txt]] half_period_slack
+} -result 399.075195
+
+test timing-half-period-untimed "an untimed half-period path fails" -body {
+  set text [case logic_timing_slow.txt]
+  set start [string first "== half-period path" $text]
+  set end [string first "== worst slack" $text]
+  flowreport::timing [string replace $text $start $end-1 "== half-period path with derate\nNo paths found.\n\n"]
+} -returnCodes error -result {no slack in "half-period path with derate"}
 
 test timing-garbled "a slack that is not a number fails" -body {
   flowreport::timing [case logic_timing_garbled.txt]
@@ -30,7 +41,7 @@ test timing-section-missing "a log cut off before the slacks fails" -body {
 } -returnCodes error -result {section "worst slack with derate" found 0 times}
 
 test timing-infinite "an infinite slack of an untimed design fails" -body {
-  set text [string map {"worst slack max 397.7169" "worst slack max INF"} [case logic_timing_slow.txt]]
+  set text [string map {"worst slack max 398.2317" "worst slack max INF"} [case logic_timing_slow.txt]]
   flowreport::timing $text
 } -returnCodes error -result {worst max slack is not a number: INF}
 

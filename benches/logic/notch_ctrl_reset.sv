@@ -7,12 +7,14 @@ module notch_ctrl_reset;
   logic clk = 1'b0;
   logic clock_on = 1'b0;
   logic en = 1'bx;
+  logic ovl_p = 1'b1;
+  logic ovl_n = 1'b0;
   logic run, rst, rst_n, ready;
 
   int samples = 0;
   int unknown = 0;
 
-  notch_ctrl dut (.clk, .en, .run, .rst, .rst_n, .ready);
+  notch_ctrl dut (.clk, .en, .ovl_p, .ovl_n, .run, .rst, .rst_n, .ready);
 
   initial $timeformat(-9, 0, " ns", 0);
 
@@ -51,15 +53,29 @@ module notch_ctrl_reset;
 
     $display("notch_ctrl reset: clock running with en low");
     clock_on = 1'b1;
-    sample_periods("clock running with en low", 8);
+    sample_periods("clock running with en low", 4);
+    ovl_n = 1'b1;
+    sample_periods("clock running with en low, both overloads high", 4);
 
-    $display("notch_ctrl reset: start-up from the reset state");
+    $display("notch_ctrl reset: start-up from the reset state with the overload held high");
     #50 en = 1'b1;
-    sample_periods("start-up", 16 + 512 + 20);
+    sample_periods("start-up with the overload held high", 60);
 
-    $display("notch_ctrl reset: en dropped while ready, clock held high");
+    $display("notch_ctrl reset: overload released, sequence runs to ready");
+    ovl_p = 1'b0;
+    ovl_n = 1'b0;
+    sample_periods("start-up", 16 + 16 + 512 + 20);
+
+    $display("notch_ctrl reset: overload restart from ready");
+    ovl_n = 1'b1;
+    sample_periods("restart from ready", 4);
+    ovl_n = 1'b0;
+    sample_periods("restart from ready", 8);
+
+    $display("notch_ctrl reset: en dropped in a restart, clock held high");
     @(posedge clk);
     #100 clock_on = 1'b0;
+    ovl_p = 1'b1;
     #50 en = 1'b0;
     #10 sample("clear with clk held high");
     clock_on = 1'b1;
@@ -67,9 +83,12 @@ module notch_ctrl_reset;
 
     $display("notch_ctrl reset: en dropped while counting, clock held low");
     @(negedge clk);
+    ovl_p = 1'b0;
     #50 en = 1'b1;
     sample_periods("second start", 30);
     #100 clock_on = 1'b0;
+    ovl_p = 1'b1;
+    ovl_n = 1'b1;
     #50 en = 1'b0;
     #10 sample("clear with clk held low");
     clock_on = 1'b1;

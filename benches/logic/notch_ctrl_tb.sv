@@ -7,10 +7,13 @@ module notch_ctrl_tb;
   localparam int SYNC_EDGES = 2;
   localparam int RESET_PERIODS = 16;
   localparam int READY_PERIODS = 512;
+  localparam int OVERLOAD_EDGES = 2;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic en = 1'b0;
+  logic ovl_p = 1'b0;
+  logic ovl_n = 1'b0;
   logic run, rst, rst_n, ready;
 
   int passed = 0;
@@ -19,8 +22,9 @@ module notch_ctrl_tb;
   int run_changes = 0;
   int rst_changes = 0;
   int ready_changes = 0;
+  int ready_fall_edge = 0;
 
-  notch_ctrl dut (.clk, .en, .run, .rst, .rst_n, .ready);
+  notch_ctrl dut (.clk, .en, .ovl_p, .ovl_n, .run, .rst, .rst_n, .ready);
 
   initial $timeformat(-9, 0, " ns", 0);
 
@@ -34,6 +38,7 @@ module notch_ctrl_tb;
   always @(run) run_changes++;
   always @(rst) rst_changes++;
   always @(ready) ready_changes++;
+  always @(negedge ready) ready_fall_edge = edges;
 
   task automatic check(input string what, input bit ok);
     if (ok) begin
@@ -49,6 +54,16 @@ module notch_ctrl_tb;
     check(what, run === 1'b0 && rst === 1'b1 && rst_n === 1'b0 && ready === 1'b0);
   endtask
 
+  task automatic check_known(input string what);
+    check(what, (^{run, rst, rst_n, ready}) !== 1'bx);
+  endtask
+
+  task automatic clear_changes;
+    run_changes = 0;
+    rst_changes = 0;
+    ready_changes = 0;
+  endtask
+
   task automatic wait_edges(input int count);
     repeat (count) @(posedge clk);
   endtask
@@ -62,9 +77,7 @@ module notch_ctrl_tb;
     #123;
     en = 1'b1;
     start = edges;
-    run_changes = 0;
-    rst_changes = 0;
-    ready_changes = 0;
+    clear_changes();
     #1 check_idle({name, ": idle just after en rises"});
 
     @(posedge run);
@@ -122,9 +135,50 @@ module notch_ctrl_tb;
     wait_edges(extra_edges);
   endtask
 
+  // Raise one detector output in p2 and drop it in the next p1, so that it is
+  // high at exactly one falling edge of clk.  Return the count of rising
+  // edges at that falling edge.
+  task automatic overload_pulse(input bit positive, output int sample_edge);
+    @(posedge clk);
+    #100;
+    if (positive) ovl_p = 1'b1;
+    else ovl_n = 1'b1;
+    @(negedge clk);
+    sample_edge = edges;
+    #100;
+    ovl_p = 1'b0;
+    ovl_n = 1'b0;
+  endtask
+
+  // wait for a restart from an overload sampled at a given falling edge, and
+  // check it and the sequence that follows it
+  task automatic expect_restart(input string name, input int sample_edge, input bit was_ready);
+    int restart_edge;
+    int release_edge;
+    @(posedge rst);
+    restart_edge = edges;
+    $display("notch_ctrl: %s: rst rises %0d rising edges after the overload sample", name,
+             restart_edge - sample_edge);
+    check({name, ": rst rises at the second rising edge after the sample"},
+          restart_edge - sample_edge == OVERLOAD_EDGES);
+    #1 check({name, ": rst_n falls with rst rising"}, rst_n === 1'b0);
+    check({name, ": ready low from the restart"}, ready === 1'b0);
+    if (was_ready) check({name, ": ready falls with rst rising"}, ready_fall_edge == restart_edge);
+    check({name, ": run stays high"}, run === 1'b1);
+
+    @(negedge rst);
+    release_edge = edges;
+    check({name, ": rst falls 16 periods after the restart"},
+          release_edge - restart_edge == RESET_PERIODS);
+
+    @(posedge ready);
+    check({name, ": ready rises 512 periods after the new release"},
+          edges - release_edge == READY_PERIODS);
+  endtask
+
   // A sequence that never completes ends here and counts as one failure.
   initial begin
-    #4ms;
+    #10ms;
     $display("FAIL at %0t: the testbench timed out", $time);
     failed++;
     $display("notch_ctrl: %0d passed, %0d failed", passed, failed);
@@ -200,6 +254,127 @@ module notch_ctrl_tb;
     #100 en = 1'b0;
     wait_edges(4);
     check_idle("en pulse between edges leaves the block idle");
+
+    $display("notch_ctrl: overload held high through the reset");
+    ovl_n = 1'b1;
+    fork
+      start_up("overload in reset");
+      begin
+        // drop it so that its last high sample reaches the release edge
+        @(posedge run);
+        wait_edges(RESET_PERIODS - 1);
+        #100 ovl_n = 1'b0;
+      end
+    join
+
+    $display("notch_ctrl: overload pulse after ready");
+    begin
+      int sample_edge;
+      clear_changes();
+      overload_pulse(1'b1, sample_edge);
+      check("no restart before the synchroniser has passed the overload",
+            rst === 1'b0 && ready === 1'b1);
+      expect_restart("pulse after ready", sample_edge, 1'b1);
+      check("after ready: run holds, rst and ready change twice each",
+            run_changes == 0 && rst_changes == 2 && ready_changes == 2);
+    end
+
+    $display("notch_ctrl: overload in p1 only, low at every falling edge");
+    clear_changes();
+    repeat (20) begin
+      @(negedge clk);
+      #5 ovl_p = 1'b1;
+      #390 ovl_p = 1'b0;
+    end
+    wait_edges(4);
+    check("overload in p1 leaves the block ready", rst === 1'b0 && ready === 1'b1);
+    check("overload in p1 changes no output",
+          run_changes == 0 && rst_changes == 0 && ready_changes == 0);
+
+    $display("notch_ctrl: overload high across the rising edges, low at every falling edge");
+    repeat (20) begin
+      @(negedge clk);
+      #10 ovl_n = 1'b1;
+      #780 ovl_n = 1'b0;
+    end
+    wait_edges(4);
+    check("overload away from the falling edges leaves the block ready",
+          rst === 1'b0 && ready === 1'b1);
+    check("overload away from the falling edges changes no output",
+          run_changes == 0 && rst_changes == 0 && ready_changes == 0);
+
+    $display("notch_ctrl: en falls during a restart");
+    begin
+      int sample_edge;
+      overload_pulse(1'b0, sample_edge);
+      @(posedge rst);
+      check("restart before the clear", edges - sample_edge == OVERLOAD_EDGES);
+      wait_edges(5);
+      clear_running("clk low in a restart", 1'b0, 200);
+    end
+    start_up("start after a clear in a restart");
+
+    $display("notch_ctrl: overload during the ready count");
+    en = 1'b0;
+    wait_edges(3);
+    check_idle("idle before the ready count case");
+    restart_until_run(RESET_PERIODS + 100);
+    check("counting to ready before the overload", rst === 1'b0 && ready === 1'b0);
+    begin
+      int sample_edge;
+      clear_changes();
+      overload_pulse(1'b0, sample_edge);
+      expect_restart("pulse in the ready count", sample_edge, 1'b0);
+      check("in the ready count: run holds, rst rises and falls once, ready rises once",
+            run_changes == 0 && rst_changes == 2 && ready_changes == 1);
+    end
+
+    $display("notch_ctrl: overload held high");
+    begin
+      int sample_edge;
+      int restart_edge;
+      int release_edge;
+      clear_changes();
+      @(posedge clk);
+      #100 ovl_p = 1'b1;
+      @(negedge clk);
+      sample_edge = edges;
+
+      // the first restart, then one for every release
+      for (int restart = 0; restart < 4; restart++) begin
+        @(posedge rst);
+        restart_edge = edges;
+        if (restart == 0)
+          check("held overload: first restart after the synchroniser",
+                restart_edge - sample_edge == OVERLOAD_EDGES);
+        else
+          check("held overload: restart at the edge after each release",
+                restart_edge - release_edge == 1);
+        while (rst === 1'b1) begin
+          @(negedge clk);
+          check_known("held overload: outputs known in each period");
+        end
+        release_edge = edges;
+        check("held overload: released 16 periods after each restart",
+              release_edge - restart_edge == RESET_PERIODS);
+        check("held overload: ready stays low", ready === 1'b0);
+      end
+
+      // the sample that reached the last release still restarts once
+      #100 ovl_p = 1'b0;
+      @(posedge rst);
+      check("held overload: one restart after the overload is dropped",
+            edges - release_edge == 1);
+      @(negedge rst);
+      release_edge = edges;
+      @(posedge ready);
+      check("held overload: ready 512 periods after the last release",
+            edges - release_edge == READY_PERIODS);
+      wait_edges(40);
+      check("held overload: outputs hold after ready", run && !rst && rst_n && ready);
+      check("held overload: run holds, rst changes twice per restart, ready falls and rises once",
+            run_changes == 0 && rst_changes == 10 && ready_changes == 2);
+    end
 
     $display("notch_ctrl: %0d passed, %0d failed", passed, failed);
     $finish;

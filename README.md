@@ -74,8 +74,8 @@ model ([doc/design_notes.rst](doc/design_notes.rst)). In the whole-filter
 decks (`filter`, `filter_half`, `tone`, `startup`) `notch_ctrl` therefore runs
 at gate level: the Yosys netlist, compiled by Icarus Verilog with the kit's
 Verilog cell models, runs inside ngspice through d_cosim
-([benches/ctrl_gates.inc](benches/ctrl_gates.inc)). clk and en reach it through
-adc_bridge with one threshold at vdd/2, and its outputs leave through dac_bridge
+([benches/ctrl_gates.inc](benches/ctrl_gates.inc)). clk, en and the overload
+flags `ovl_p` and `ovl_n` reach it through adc_bridge with one threshold at vdd/2, and its outputs leave through dac_bridge
 into the kit's `sg13g2_buf_2` cells on transistors, which drive `clkgen`, the
 reset switches and the `ready` pin. An unknown logic output stops the deck
 with an error, and each deck prints the periods from `run` to the release of
@@ -92,8 +92,9 @@ Its `failures` also count the periods in which the two traces differ. The
 ([flow/config.mk](flow/config.mk), die 160 µm × 160 µm), then times the
 routed database with its extracted parasitics at the slow (1.08 V, 125 °C)
 and fast (1.32 V, −40 °C) Liberty corners, one at a time, with a 5 %
-derate early and late. `en` is a false path, because it clears every
-flip-flop at once and its release is resampled, and each output is given
+derate early and late. `en`, `ovl_p` and `ovl_n` are false paths, because
+`en` clears every flip-flop at once and each of them is resampled before
+it is used, and each output is given
 half a period to reach `clkgen` and the reset switches. The flow
 synthesises the RTL itself, so the routed netlist is a second synthesis of
 the one that the filter decks and the `logic` bench simulate (design notes).
@@ -140,6 +141,19 @@ comes straight from a flip-flop. `clkgen` makes early phases (summing-node
 switches) and delayed phases (bottom-plate switches) with 3.9 ns of
 non-overlap and a 1.3 ns lead at fast_hot (`clkgen` bench,
 [doc/notes_clkgen2.md](doc/notes_clkgen2.md)).
+
+`ovdet` flags an output that falls below `vicm`, that is a differential
+output beyond about 0.7 V, well above the 0.4 V peak of normal operation
+and below the ±1.15 V of the limit cycle that an overload otherwise leaves
+behind. Once the integrators are released, a flag restarts the sequence
+without stopping the clocks. The flags are sampled on the falling edge of
+clk, at the end of p2 where the output is valid, and resampled on the next
+rising edge. rst rises and `ready` falls at the second rising edge after
+the falling edge that sampled the overload (1.5 periods, 1.2 µs). The
+integrators are released 16 periods after the restart and `ready` rises
+512 periods after that. A flag is ignored while rst is high, so an input
+that keeps overloading the filter restarts it once per release and keeps
+`ready` low until it is removed.
 
 ## Simulation cost
 
