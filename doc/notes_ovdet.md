@@ -35,7 +35,7 @@ The testbench `benches/ovdet.sp` (bench `ovdet`) makes `bp` and `vicm` with the 
 | `set_ns` | slower of the two flags to rise after its output steps from 0.19 V below `vocm` to 50 mV past its measured trip level |
 | `idd_ua` | block current with both outputs at `vocm` |
 
-The step times are counted from the start of each 5 ns source edge. The figures come from `signoff sim build/dev/ovdet.toml ovdet` on the schematic netlist at each corner, and with `--samples 8` at tt.
+The step times are counted from the start of each 5 ns source edge. The figures come from `signoff sim` of the `ovdet` bench (the same cells and deck as in `signoff/notch.toml`) on the schematic netlist at each corner, and with `--samples 8` at tt.
 
 | corner | trip_pos_v | trip_neg_v | clear_ns | set_ns | idd_ua | vocm (V) | vicm (V) |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,6 @@ All devices are sg13_lv. Both comparators use the same sizes (suffix P on `outp`
 | M5 | nmos | 0.5 / 0.5 | inverter pull-down |
 | M6 | pmos | 0.5 / 2 | long pull-up keeps the switching point low |
 
-## Open items
+## In the filter
 
-- The block is not yet placed in `spice/notch.spice`, so the flags have not been seen in the whole filter.
-- Mismatch was simulated at tt only.
+`spice/notch.spice` places `ovdet` on the filter outputs, each flag through an `sg13g2_buf_1` into `notch_ctrl`, which samples the flags at the end of p2 and restarts the reset of the integrators (README, Timing). Every whole-filter deck prints `restarted`, which must be 0 at every corner. Mismatch of the block was simulated at tt only.
