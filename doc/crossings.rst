@@ -202,7 +202,14 @@ which must lie within 2.5 mV of it. The recovery time runs from the end of
 the burst to the first sample from which every later one lies within 10 mV
 of that level, and at least 50 such samples must end the record.
 
-At tt the filter does not recover from 0.1 Vpp (``make overload``, on the
+With the overload detector and the restart of ``notch_ctrl``, the filter
+recovers from 0.1 Vpp at tt 230.6 µs after the burst (``make overload``, on
+the cells of ``signoff/notch.toml`` with integrator 2 extracted, 1406 s of
+CPU). The sampled output reached 0.73 V, one restart cleared both
+integrators, and 462 quiet periods end the record. The runs below were made
+before the detector.
+
+At tt the filter did not recover from 0.1 Vpp (``make overload``, on the
 cells of ``signoff/notch.toml`` with integrator 2 extracted, 1481 s of CPU,
 1.58 s a period). In the last 150 µs of the record, which ends 600 µs
 after the input was removed, the differential output still swings

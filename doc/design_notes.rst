@@ -210,9 +210,9 @@ depth of the notch is partly numerical at the looser tolerance.
 Limit cycle after an overload
 -----------------------------
 
-This one is not fixed. ``make overload`` applies 0.1 Vpp differential at
-fp for 100 us at tt and then removes it. The output clips at about 1.15 V
-peak and goes on oscillating near fp at that amplitude for the whole
+Before the overload detector, ``make overload`` applied 0.1 Vpp
+differential at fp for 100 us at tt and then removed it. The output clipped
+at about 1.15 V peak and went on oscillating near fp at that amplitude for the whole
 600 us of record after the burst, so the filter does not recover (run on
 the schematic, before the layout). Smaller bursts recover: 30 mVpp in
 301 us, 50 mVpp in 351 us and 70 mVpp in 391 us, each within 1 % of the
@@ -244,8 +244,18 @@ periods. The fix is therefore to hold an integrator below about 0.7 V of
 differential output, or to reset the integrators when the output leaves
 that range: for example an overload comparator sampled at the end of p2
 that drives the sequencer's reset, with the normal output peak at 0.4 V.
-Both are circuit changes that need their own review, so the item stays
-open in ``signoff/pending``.
+Both are circuit changes that need their own review.
+
+The reset was chosen, because a limiter across an integrating capacitor
+would have to conduct at about 0.05 V and 0.65 V across it, which no
+diode-connected device does without loading the normal swing. ``ovdet``
+flags an output below ``vicm`` (a differential output beyond about 0.7 V),
+and ``notch_ctrl`` samples the flags at the end of p2 and restarts the
+reset of the integrators (review DR18 to DR23). With it, ``make overload``
+at tt (1406 s of CPU) recovered from 0.1 Vpp at fp 230.6 us after the
+burst. The output reached 1.0 V in p1 near the end of the burst, one
+restart cleared both integrators, and the filter then rang down from the
+rest of the burst with its normal decay.
 
 The router rejected the project's gate netlist of the logic
 -----------------------------------------------------------

@@ -22,11 +22,10 @@ from the second reading of the plan are listed after them.
      - Bench inputs sized to keep the output within 0.8 Vpp: 30 mVpp at
        fp, 0.4 Vpp of ripple at 250 kHz.
      - ``tone`` at every corner prints ``peak_out_v``. ``make overload`` (outside
-       CI) ran and failed: after 0.1 Vpp at fp for 100 us the filter stays
-       in a full-swing limit cycle near fp, while 30 to 70 mVpp recover in
-       301 to 391 us, and a 5 us low ``en`` ends the cycle (``make
-       overload-clear``, ``doc/crossings.rst``, design notes). Listed in
-       ``signoff/pending``.
+       CI) first failed: after 0.1 Vpp at fp for 100 us the filter stayed
+       in a full-swing limit cycle near fp. The overload restart (DR18 to
+       DR23) fixed it: the filter now recovers 230.6 us after the burst
+       (``doc/crossings.rst``, design notes).
    * - DR2
      - An unswitched CF3 loses its hold-phase charge on Ch2: fz near
        356 kHz, notch 47.7 dB, and a result that depends on where the

@@ -27,7 +27,7 @@ proc datasheet::fail {message} {
 }
 
 # Read a whole file, failing with what it was for
-proc datasheet::read_file {path what} {
+proc datasheet::read_file {path what {empty_allowed 0}} {
     if {![file readable $path]} {
         fail "$what $path is missing"
     }
@@ -35,7 +35,7 @@ proc datasheet::read_file {path what} {
     fconfigure $channel -encoding utf-8
     set text [read $channel]
     close $channel
-    if {[string trim $text] eq ""} {
+    if {!$empty_allowed && [string trim $text] eq ""} {
         fail "$what $path is empty"
     }
     return $text
@@ -226,7 +226,8 @@ proc datasheet::read_config {path {origin project}} {
 # Read signoff/pending: key and reason
 proc datasheet::read_pending {path} {
     set items {}
-    foreach line [split [read_file $path "pending list"] \n] {
+    # An empty list is the normal state once nothing is open.
+    foreach line [split [read_file $path "pending list" 1] \n] {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} {
             continue
         }
@@ -570,7 +571,9 @@ proc datasheet::document {settings config rows report pending readme} {
     append text "finite gain of the OTAs moves Qp only through a residue that falls as 1/A²,\n"
     append text "and the filter needs no trim. The filter runs from one supply and one\n"
     append text "reference current, and its own control logic sequences the reset and\n"
-    append text "raises `ready` once the output is valid.\n\n"
+    append text "raises `ready` once the output is valid. An overload detector on the\n"
+    append text "outputs lets the logic restart the integrators after an input beyond the\n"
+    append text "operating range, which would otherwise leave the filter in a limit cycle.\n\n"
     append text "The specification, the checks and the curves below come from $run,\n"
     append text "unless a caption names another run. The verdict of that run was\n"
     append text "SIGNOFF [dict get $report verdict].\n\n"
@@ -644,10 +647,14 @@ proc datasheet::document {settings config rows report pending readme} {
     append text "The checks of $run and their status:\n\n"
     append text [markdown_table {check status notes} [checks $report]]
     append text "\n\n## Open items\n\n"
-    append text "These items of `signoff/pending` are open. A row of the specification is\n"
-    append text "listed as `notch:spec:ROW`.\n\n"
-    append text [markdown_table {item reason} $pending]
-    append text "\n\n"
+    if {[llength $pending] == 0} {
+        append text "`signoff/pending` is empty, so no item is open.\n\n"
+    } else {
+        append text "These items of `signoff/pending` are open. A row of the specification is\n"
+        append text "listed as `notch:spec:ROW`.\n\n"
+        append text [markdown_table {item reason} $pending]
+        append text "\n\n"
+    }
 
     # curves
     set from "From $run"

@@ -188,6 +188,15 @@ test whole-document "the document names the run and lists every row" -body {
         [regexp {third harmonic, "model" \\\| corner curve} $text]
 } -result {1 7 1 1} -output {*wrote*} -match glob
 
+test pending-empty "an empty pending list says that nothing is open" -body {
+    set empty [file join [lay_doc empty 1] pending]
+    close [open $empty w]
+    set text [datasheet::main [list --signoff [file dirname $empty] --config tests/cases/datasheet_config.toml \
+                                   --pending $empty --output [file join [file dirname $empty] doc datasheet.md] \
+                                   --command "signoff run signoff/notch.toml" --commit 0123abc]]
+    regexp {`signoff/pending` is empty, so no item is open} [case [file join [file dirname $empty] doc datasheet.md]]
+} -result 1 -output {*wrote*} -match glob
+
 test model-missing "a missing model figure fails by default" -body {
     generate [lay_doc nomodel 0]
 } -returnCodes error -match glob -result {figure */nomodel/doc/plots/model_response.png is missing} -output *

@@ -60,7 +60,8 @@ that run.
 | model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` in `signoff run` |
 | control logic | 0 failed checks (1281 on each of RTL and netlist, traces equal), 0 unknown outputs after reset | 0, 0 | `logic` in `signoff run` |
 | routed control logic, 5 % derate | setup slack 397.7 ns (slow) and 398.7 ns (fast), hold slack 0.351 ns (slow) and 0.089 ns (fast), 0 routing violations | at least 0 ns, 0 violations | `flow` in `signoff run` |
-| overload of 0.1 Vpp at fp | no recovery: the filter stays in a limit cycle until `en` is pulled low (the model agrees) | recovery (DR1) | `make overload`, `make overload-clear`, `make model` (listed in `signoff/pending`) |
+| overload of 0.1 Vpp at fp | recovers 230.6 µs after the burst at tt through one restart by `ovdet` (without it, a limit cycle that only a low `en` ends) | recovery (DR1) | `make overload` (outside CI, design notes) |
+| overload detector trip, differential | 0.657 V (slow_cold) to 0.749 V (fast_hot), 0.663 V to 0.737 V over 8 mismatch samples | 0.5 V to 0.95 V (project rows) | `ovdet` in `signoff run`, schematic |
 
 Each corner and mismatch sample of the filter is listed in
 [doc/corners.rst](doc/corners.rst), which `make corners` writes, and the
@@ -126,7 +127,7 @@ and runs the overload recovery with each corner's curve
 | `en` | input | CMOS, asynchronous | low clears the logic at once, holds both integrators in reset and forces every phase low; keep it low until vdd and clk are up |
 | `inp`, `inn` | input | common mode near vdd/2 | up to 30 mVpp at fp, 0.77 Vpp at 20 kHz, plus 0.4 Vpp of ripple at 250 kHz |
 | `outp`, `outn` | output | common mode vocm, 0.8 Vpp differential | valid at the end of p2: sample on the falling edge of clk; 1 pF each |
-| `ready` | output | CMOS | high 512 periods after the integrators are released |
+| `ready` | output | CMOS | high 512 periods after the integrators are released; falls when an overload restarts them |
 
 The output moves in p1 (integrator 2's hold phase), so a next stage that
 samples on the rising edge of clk reads a wrong value.
