@@ -268,3 +268,18 @@ itself, which places a tie cell there. The ``logic`` bench still
 simulates the netlist of ``make synth``, the one that runs in the filter
 decks, so the routed netlist and the simulated one come from two
 syntheses of the same RTL.
+
+Two more kit cells stopped a filter deck
+----------------------------------------
+
+With ``ovdet`` in the filter and each flag driving a kit ``sg13g2_buf_1``
+on transistors, ``filter_half`` at slow_cold stopped with "timestep too
+small" at 39.2 us, at a clock edge of the quiet filter, in CI and again in
+a rerun. With the two buffers removed, or with ``ovdet`` removed and the
+buffers kept, the same deck ran to its end (release 16 periods, no
+restart). This is the trap of the kit's cells on transistors that moved the
+logic to gate level, now met with six cells. The flags now reach the
+gate-level logic directly, each with a 5 fF estimate of a buffer input and
+its wire, and the ``ovdet`` bench keeps the real buffer as the load of its
+trip and speed figures.
+

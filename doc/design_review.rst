@@ -294,6 +294,9 @@ of the last sign-off run and on the real-number model.
      - The comparator outputs drove only the ideal adc_bridge, and the
        reset test could leave the new inputs undriven.
      - low
-     - Each flag drives a kit ``sg13g2_buf_1`` on transistors, and the
-       reset test drives both inputs at both levels.
-     - ``ovdet`` bench with that load; the ``logic`` reset test.
+     - In the ``ovdet`` bench each flag drives a kit ``sg13g2_buf_1`` on
+       transistors. In the whole filter each flag carries a 5 fF estimate
+       of that input and its wire, because the two cells on transistors
+       stopped ``filter_half`` at slow_cold (design notes). The reset test
+       drives both inputs at both levels.
+     - ``ovdet`` bench with the buffer load; the ``logic`` reset test.

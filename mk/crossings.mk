@@ -16,7 +16,7 @@ crossings: crossings-blocks crossings-filter
 # shortest bench of each block at every crossing, and the settling at 45 % duty
 crossings-blocks: all
 	signoff validate $(CROSSINGS_CONFIG)
-	$(CROSSINGS_SIM) -j 2 ota stb1 stb2 tg clkgen --corner $(CROSSINGS_CORNERS) --out $(CROSSINGS_DIR)/blocks
+	$(CROSSINGS_SIM) -j 2 ota stb1 stb2 tg clkgen ovdet --corner $(CROSSINGS_CORNERS) --out $(CROSSINGS_DIR)/blocks
 	$(CROSSINGS_SIM) -j 2 ota_duty45 ota_loop --corner slow_hot_low --out $(CROSSINGS_DIR)/settling
 
 # Run the whole-filter cases side by side, each with the CPU time of its

@@ -19,9 +19,12 @@ xclk clk run p1 p1b p2 p2b p1d p1db p2d p2db vdd vss clkgen
 xbias iref bp bpc bnc bref vocm vicm vdd vss bias
 
 * overload flags, sampled by the logic at the end of p2
-xovd outp outn vicm bp ovl_pa ovl_na vdd vss ovdet
-xbovp ovl_p ovl_pa vdd vss sg13g2_buf_1
-xbovn ovl_n ovl_na vdd vss sg13g2_buf_1
+* Each flag carries an estimate of a kit buffer's input and its wire, not
+* the cell itself: two more kit cells on transistors stopped filter_half at
+* slow_cold with "timestep too small" (design notes).
+xovd outp outn vicm bp ovl_p ovl_n vdd vss ovdet
+cwovp ovl_p vss 5f
+cwovn ovl_n vss 5f
 
 * integrators
 xint1 inp inn outp outn v1p v1n p1 p1b p2 p2b p1d p1db p2d p2db

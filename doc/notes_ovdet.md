@@ -66,6 +66,18 @@ All devices are sg13_lv. Both comparators use the same sizes (suffix P on `outp`
 | M5 | nmos | 0.5 / 0.5 | inverter pull-down |
 | M6 | pmos | 0.5 / 2 | long pull-up keeps the switching point low |
 
+## Crossings
+
+`signoff sim crossings/crossings.toml ovdet` at the five crossings of `make crossings` (schematic):
+
+| crossing | trip level (V, both directions) | clear_ns | set_ns | idd_ua |
+|---|---|---|---|---|
+| slow_hot_low | 0.662 | 9.43 | 11.45 | 3.45 |
+| fast_hot_low | 0.674 | 8.86 | 10.89 | 4.33 |
+| fast_cold | 0.738 | 8.10 | 9.48 | 4.43 |
+| slow_bcs | 0.662 | 9.32 | 11.40 | 3.48 |
+| fast_wcs | 0.674 | 8.87 | 10.94 | 4.28 |
+
 ## In the filter
 
-`spice/notch.spice` places `ovdet` on the filter outputs, each flag through an `sg13g2_buf_1` into `notch_ctrl`, which samples the flags at the end of p2 and restarts the reset of the integrators (README, Timing). Every whole-filter deck prints `restarted`, which must be 0 at every corner. Mismatch of the block was simulated at tt only.
+`spice/notch.spice` places `ovdet` on the filter outputs, each flag with a 5 fF estimate of a buffer input and its wire, into `notch_ctrl`, which samples the flags at the end of p2 and restarts the reset of the integrators (README, Timing). Every whole-filter deck prints `restarted`, which must be 0 at every corner. Mismatch of the block was simulated at tt only.
