@@ -40,6 +40,9 @@ run
 let clkv = v(clk)
 let vod = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
+* Print time with 15 digits, because steps of a few fs after a clock edge
+* repeat a time at the default precision and the record check refuses it.
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 wrdata overload.dat clkv vod vin
