@@ -283,3 +283,11 @@ gate-level logic directly, each with a 5 fF estimate of a buffer input and
 its wire, and the ``ovdet`` bench keeps the real buffer as the load of its
 trip and speed figures.
 
+A repeated time in a filter record
+----------------------------------
+
+In CI, the ``filter`` deck of one mismatch sample at tt wrote two rows with
+the same time (125.601 us), and the fit refused the record, as its check of
+increasing time must. ngspice had taken steps of a few femtoseconds after a
+clock edge, which the default eleven printed digits cannot tell apart. The
+whole-filter decks now print their records with 15 digits.

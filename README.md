@@ -32,7 +32,7 @@ netlist (capacitance only, parallel fingers merged), and every other block
 comes from its schematic. The model rows come from the real-number model,
 whose OTA curve comes from the schematic at each corner. The run that made
 each figure is named beside it. `signoff run signoff/notch.toml` in CI at
-commit 1be5f69 signed the whole table off (SIGNOFF PASS), and
+commit 57997cb signed the whole table off (SIGNOFF PASS), and
 [doc/datasheet.md](doc/datasheet.md) lists every row at each corner from
 that run.
 
@@ -43,7 +43,7 @@ that run.
 | notch frequency fz | 250.9 to 252.2 kHz | | the same runs |
 | gain at fp, Hp | 27.99 to 28.06 dB | | the same runs |
 | 250 kHz below the peak | 75.9 to 81.9 dB | at least 50 dB | the same runs |
-| supply current | 397.1 µA at tt | at most 500 µA | the same runs |
+| supply current | 400.6 µA at tt with the overload detector (397.1 µA before it) | at most 500 µA | `filter` in `signoff run` at 57997cb (`make corners` before the detector) |
 | impulse in p2: fz, notch | 249.1 to 249.9 kHz, 79.9 to 86.4 dB | 247.5 to 252.5 kHz, at least 50 dB (project rows) | `filter_half` in `signoff run`, three corners, clock with 5 ns edges |
 | 250 kHz ripple against the 100 kHz tone | 75.7 to 84.5 dB | at least 50 dB | `tone` in `signoff run`, three corners |
 | start-up from `en` | 9.8 to 10.6 µs from the first enable, 0.5 to 1.3 µs after a re-enable | at most 40 µs | `startup` in `signoff run`, three corners |
@@ -56,10 +56,10 @@ that run.
 | `integ2` layout | 519.8 µm × 249.7 µm, DRC clean, LVS match, CB2 coupling 0.041 fF | coupling at most 0.15 fF | `make core`, `signoff run signoff/integ2.toml` |
 | crossings | every row met at five crossings | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)) |
 | HD3, 20 kHz at 0.8 Vpp out (model) | −94.3 dBc (tt), −98.5 dBc (slow_cold), −92.2 dBc (fast_hot) | at most −60 dBc | `model` in `signoff run`, with each corner's OTA curve from the schematic |
-| Qp, model against transistors | model 30.07 / 30.06 / 30.08 against 29.89 / 29.87 / 29.87, so 0.61 / 0.64 / 0.68 % | at most 3 % | `model_match` in `signoff run` (tt / slow_cold / fast_hot) |
+| Qp, model against transistors | model 30.07 / 30.06 / 30.08 against 29.89 / 29.87 / 29.87, so 0.60 / 0.63 / 0.68 % | at most 3 % | `model_match` in `signoff run` (tt / slow_cold / fast_hot) |
 | model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` in `signoff run` |
-| control logic | 0 failed checks (1281 on each of RTL and netlist, traces equal), 0 unknown outputs after reset | 0, 0 | `logic` in `signoff run` |
-| routed control logic, 5 % derate | setup slack 397.7 ns (slow) and 398.7 ns (fast), hold slack 0.351 ns (slow) and 0.089 ns (fast), 0 routing violations | at least 0 ns, 0 violations | `flow` in `signoff run` |
+| control logic | 0 failed checks (4429 on each of RTL and netlist, traces equal), 0 unknown outputs after reset | 0, 0 | `logic` in `signoff run` |
+| routed control logic, 5 % derate | setup slack 398.2 ns (slow) and 398.9 ns (fast), hold slack 0.366 ns (slow) and 0.094 ns (fast), 0 routing violations | at least 0 ns, 0 violations | `flow` in `signoff run` |
 | overload of 0.1 Vpp at fp | recovers 230.6 µs after the burst at tt through one restart by `ovdet` (without it, a limit cycle that only a low `en` ends) | recovery (DR1) | `make overload` (outside CI, design notes) |
 | overload detector trip, differential | 0.657 V (slow_cold) to 0.749 V (fast_hot), 0.663 V to 0.737 V over 8 mismatch samples | 0.5 V to 0.95 V (project rows) | `ovdet` in `signoff run`, schematic |
 
@@ -174,10 +174,11 @@ fast_hot is the slowest corner and lies just above the budget of 1.5 s. The
 crossings cost 1.29 s to 1.51 s a period ([doc/crossings.rst](doc/crossings.rst)).
 Merging the extracted fingers of integrator 2 (166 transistors into 48)
 roughly halved the cost of the filter deck on its extracted netlist (4.8 min against 9.5 min at tt, both on a loaded machine). The `tone` deck is 662 periods
-long and sets the wall time of CI (931 s to 979 s a corner in the CI run at
-commit 1be5f69). `model_match` runs its own filter deck at each corner and
-took 331 s to 374 s, and the OpenROAD flow 67 s. The whole of `.ci/run`
-took 1467 s on a clean clone on eight cores.
+long and sets the wall time of CI (1184 s to 1240 s a corner in the CI run at
+commit 57997cb, with the overload detector in and one `make overload` run
+beside it). `model_match` runs its own filter deck at each corner and took
+345 s to 356 s. The whole of `.ci/run` took 1730 s on a clean clone on eight
+cores, against 1467 s before the detector with nothing beside it.
 
 ## Building and checking
 
