@@ -170,7 +170,7 @@ machine:
 | slow_cold | 1.54 |
 | fast_hot | 1.56 |
 
-fast_hot is the slowest corner and lies just above the budget of 1.5 s. The
+fast_hot is the slowest corner and lies just above the budget of 1.5 s. With the overload detector in, the CI run at commit 57997cb took 326 s at tt and 355 s at fast_hot for the same deck (1.75 s and 1.90 s a period on a fully loaded machine), so the budget is now missed. The
 crossings cost 1.29 s to 1.51 s a period ([doc/crossings.rst](doc/crossings.rst)).
 Merging the extracted fingers of integrator 2 (166 transistors into 48)
 roughly halved the cost of the filter deck on its extracted netlist (4.8 min against 9.5 min at tt, both on a loaded machine). The `tone` deck is 662 periods
