@@ -17,8 +17,8 @@ The input devices are small (1 um / 0.5 um), so each filter output sees 1.4 fF t
 | `outp`, `outn` | input | filter outputs |
 | `vicm` | input | input common-mode level from `bias`, the trip level of each output |
 | `bp` | input | gate bias of the OTA's PMOS tail, from `bias` |
-| `ovl_p` | output | high while `outp` is below `vicm`, drives one `sg13g2_buf_1` input |
-| `ovl_n` | output | high while `outn` is below `vicm`, drives one `sg13g2_buf_1` input |
+| `ovl_p` | output | high while `outp` is below `vicm`, into `notch_ctrl` (an `sg13g2_buf_1` input in the bench) |
+| `ovl_n` | output | high while `outn` is below `vicm`, into `notch_ctrl` (an `sg13g2_buf_1` input in the bench) |
 | `vdd`, `vss` | supply | |
 
 The `.subckt` order is `outp outn vicm bp ovl_p ovl_n vdd vss`.
