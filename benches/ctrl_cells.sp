@@ -12,9 +12,9 @@ ctrl_cells: notch_ctrl on the kit's transistor cells beside its gate-level model
 .temp 27
 
 * transistor sequencer, wrapped so that its name differs from the model's
-.subckt ctrl_cells clk en ovl_p ovl_n fsel0 fsel1 run rst rst_n ready
-+ bank0 bank1 bank2 bank0n bank1n bank2n vdd vss
-xcells clk en ovl_p ovl_n fsel1 fsel0 run rst rst_n ready bank2 bank1 bank0 bank2n bank1n bank0n
+.subckt ctrl_cells clk en ovl_p ovl_n fsel_1 fsel_0 run rst rst_n ready
++ bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0 vdd vss
+xcells clk en ovl_p ovl_n fsel_1 fsel_0 run rst rst_n ready bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0
 + vdd vss notch_ctrl
 .include ../build/synth/notch_ctrl.spice
 .ends ctrl_cells
@@ -32,9 +32,9 @@ ren ens en 100
 
 * both sequencers at code 1, overload inputs low, each compared output
 * into a buffer input
-xcells clk en 0 0 vdd 0 t_run t_rst t_rst_n t_ready t_bank0 t_bank1 t_bank2 t_bank0n t_bank1n t_bank2n
+xcells clk en 0 0 0 vdd t_run t_rst t_rst_n t_ready t_bank2 t_bank1 t_bank0 t_bank2n t_bank1n t_bank0n
 + vdd 0 ctrl_cells
-xgates clk en 0 0 vdd 0 g_run g_rst g_rst_n g_ready g_bank0 g_bank1 g_bank2 g_bank0n g_bank1n g_bank2n
+xgates clk en 0 0 0 vdd g_run g_rst g_rst_n g_ready g_bank2 g_bank1 g_bank0 g_bank2n g_bank1n g_bank0n
 + vdd 0 notch_ctrl
 xbtr tb_run t_run vdd 0 sg13g2_buf_2
 xbts tb_rst t_rst vdd 0 sg13g2_buf_2

@@ -6,15 +6,19 @@
 * vdd/2, because a band between two thresholds posts an unknown level that
 * the kit's flip-flop primitives latch.  The logic's outputs reach the
 * filter through the kit's buffer cells on transistors (spice/notch.spice).
-* d_cosim maps each Verilog vector most significant bit first, so fsel1,
-* bank2 and bank2n lead their groups.
-.subckt notch_ctrl clk en ovl_p ovl_n fsel0 fsel1 run rst rst_n ready
-+ bank0 bank1 bank2 bank0n bank1n bank2n vdd vss
-ain [clk en ovl_p ovl_n fsel1 fsel0] [dclk den dovl_p dovl_n dfsel1 dfsel0] ctrl_in
+* The ports are those of the synthesised subcircuit, in its order and with
+* its names (build/synth/notch_ctrl.spice, written by scripts/v2spice.tcl:
+* each vector most significant bit first, fsel[1] as fsel_1), so that a
+* deck joins this model exactly as it would join the synthesised netlist;
+* tests/ctrl_ports.test compares the two port lists.  d_cosim also maps
+* each Verilog vector most significant bit first.
+.subckt notch_ctrl clk en ovl_p ovl_n fsel_1 fsel_0 run rst rst_n ready
++ bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0 vdd vss
+ain [clk en ovl_p ovl_n fsel_1 fsel_0] [dclk den dovl_p dovl_n dfsel1 dfsel0] ctrl_in
 actrl [dclk den dovl_p dovl_n dfsel1 dfsel0]
 + [drun drst drst_n dready dbank2 dbank1 dbank0 dbank2n dbank1n dbank0n] ctrl_gates
 aout [drun drst drst_n dready dbank2 dbank1 dbank0 dbank2n dbank1n dbank0n]
-+ [run rst rst_n ready bank2 bank1 bank0 bank2n bank1n bank0n] ctrl_out
++ [run rst rst_n ready bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0] ctrl_out
 
 * flag an unknown output: 1 V while any output is unknown, else 0 or 1 mV
 * The decks sum the flags urun, urst, urst_n and uready, so the bank lines

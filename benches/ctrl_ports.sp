@@ -1,8 +1,9 @@
 ctrl_ports: the gate-level notch_ctrl through its ngspice subcircuit at each code
 
-* Not a bench of the configuration (make ctrl-ports).  It checks the port
-* order of benches/ctrl_gates.inc against the synthesised netlist: the
-* bank lines, the release and ready at each code, and the unknown flags.
+* Not a bench of the configuration (make ctrl-ports).  It checks that each
+* port of benches/ctrl_gates.inc, joined in the synthesised netlist's order,
+* carries its bit: the bank lines, the release and ready at each code, and
+* the unknown flags.
 * en rises at 1 us, before the first clock edge, so the fsel samples are
 * still unknown at the edge that raises run and the outputs go unknown
 * until en falls at 5 us.  d_cosim reports an output only when it changes,
@@ -30,7 +31,7 @@ vfsel0 fsel0 0 pwl(0 0 {ten + ton + 10u} 0 {ten + ton + 10u + 2n} {vdd}
 + {ten + 2*twindow + ton + 10u} 0 {ten + 2*twindow + ton + 10u + 2n} {vdd})
 vfsel1 fsel1 0 pwl(0 0 {ten + twindow + ton + 10u} 0 {ten + twindow + ton + 10u + 2n} {vdd})
 
-xctrl clk en 0 0 fsel0 fsel1 run rst rst_n ready bank0 bank1 bank2 bank0n bank1n bank2n vdd 0
+xctrl clk en 0 0 fsel1 fsel0 run rst rst_n ready bank2 bank1 bank0 bank2n bank1n bank0n vdd 0
 + notch_ctrl
 
 .tran 10n {tstop}

@@ -27,9 +27,9 @@ ctrl_transistors: filter deck with notch_ctrl on the kit's transistor cells
 .temp 27
 
 * transistor notch_ctrl without the overload inputs
-.subckt notch_ctrl clk en ovl_p ovl_n fsel0 fsel1 run rst rst_n ready
-+ bank0 bank1 bank2 bank0n bank1n bank2n vdd vss
-xcells clk en vss vss fsel1 fsel0 run rst rst_n ready bank2 bank1 bank0 bank2n bank1n bank0n
+.subckt notch_ctrl clk en ovl_p ovl_n fsel_1 fsel_0 run rst rst_n ready
++ bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0 vdd vss
+xcells clk en vss vss fsel_1 fsel_0 run rst rst_n ready bank_2 bank_1 bank_0 bank_n_2 bank_n_1 bank_n_0
 + vdd vss notch_ctrl
 .include ../build/synth/notch_ctrl.spice
 .ends notch_ctrl
