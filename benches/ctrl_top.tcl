@@ -18,8 +18,9 @@ source [file join [file dirname [file normalize [info script]]] .. scripts model
 
 namespace eval ctrl_top {
     # A clock of 20 MHz: the levels of the bank lines depend on the edges
-    # that take a code, not on the clock's rate, and the kit's cells on
-    # transistors at the step below cost some 30 ms a step.  The routed
+    # that take a code, not on the clock's rate, and the step below sets
+    # the cost, which grows with the simulated time (330 s of one thread at
+    # tt for 32.5 periods of 50 ns).  The routed
     # logic's worst half-period path takes about 2 ns at the slow Liberty
     # corner (the flow bench: 398.0 ns of slack in 400 ns).
     variable tclk 50e-9

@@ -907,3 +907,56 @@ CI runs with an empty environment, where tclsh takes ISO 8859-1 as the
 system encoding and so reads the UTF-8 bytes of ``scripts/datasheet.tcl``
 as two characters each, which the UTF-8 output then keeps. The datasheet
 recipes now run tclsh with ``LC_ALL=C.UTF-8``.
+
+The top level joined the logic in reversed bit order
+----------------------------------------------------
+
+``spice/notch.spice`` joins ``notch_ctrl`` by position, and its instance
+line listed ``fsel0 fsel1`` and the bank lines from ``bank0`` up. The
+synthesised subcircuit (``scripts/v2spice.tcl``) lists each vector most
+significant bit first: ``fsel_1 fsel_0`` and ``bank_2 bank_1 bank_0``. So
+pin ``fsel0`` drove ``fsel[1]``, and the integrators' ``bank0`` line came
+from ``bank[2]``. At code 1 the logic took code 2, and its thermometer
+reached the integrators as bank0 low and bank1 and bank2 high, which is no
+code.
+
+No bench saw it. The gate-level ``notch_ctrl`` of
+``benches/ctrl_gates.inc`` had the top level's port order and mapped each
+port to its Verilog bit by name, so the whole-filter decks joined a
+subcircuit that the top level fitted, not the synthesised one. The
+transistor wrappers of ``ctrl_cells`` and ``ctrl_transistors`` put the bits
+back in order in the same way, and ``make ctrl-ports`` checked the
+gate-level wrapper alone.
+
+The gate-level subcircuit now takes the synthesised ports, name for name
+and in their order, and ``tests/ctrl_ports.test`` compares the two lists.
+The ``ctrl_top`` bench writes its deck from the top level as it stands:
+the ``notch_ctrl`` instance, the kit cells and the resistors and
+capacitors on the way to the integrators' bank pins. It joins them to the
+synthesised netlist on the kit's transistor cells and reads each
+integrator's bank pins at every code (row ``top_bank_lines``). On the
+tree before the mend, ``signoff sim signoff/notch.toml ctrl_top`` read
+bank0 to bank2 as 0 1 1 at code 1 and 0 0 1 at code 2 (12 lines off at
+each) at tt and fast_hot. The ``filter`` deck at tt, through the shipped
+line, gave fp 71.197 kHz, fz 225.35 kHz and Qp 30.087.
+
+The fix is in the instance line, which now lists ``fsel1 fsel0`` and
+the bank lines from ``bank2`` down, in the synthesised order. After it,
+``ctrl_top`` reads every bank pin at its level at each code, at tt and
+fast_hot, and the ``filter`` deck at tt gives fp 99.813 kHz, fz
+249.98 kHz, Qp 30.215 and 84.3 dB at 250 kHz, as the earlier record of
+the same circuit through the name-mapped wrapper did. The planted
+``tests/faults/ctrl_bit_order.patch`` puts the old line back; in
+``signoff run signoff/notch.toml --only faults`` it failed
+``top_bank_lines`` with 24 lines off at tt.
+
+The first ``ctrl_top`` deck, with eight periods a code at 20 MHz, ran to the
+end at tt with the configuration's gear integration at reltol 1e-4. With
+six periods a code it stopped with "timestep too small" on a logic node
+at 1.1 us. The deck now sets ngspice's own trapezoidal integration and
+tolerances (reltol 1e-3), with which the logic alone had run before, and
+ran to the end at tt and fast_hot, before and after the mend. At tt a run
+takes 330 s of one thread for 1.625 us (32.5 periods of 50 ns, 10.2 s a
+period) at a 0.2 ns largest step. At slow_cold the run had not ended after
+the bench's 20 minutes, so the row stands at tt alone: it checks wiring,
+which no corner changes.

@@ -502,6 +502,12 @@ capacitor table and the logic. The findings and what was done:
        The reset test changes ``fsel`` while running, in a restart and
        with ``en`` low. ``make ctrl-ports`` (outside CI) runs the
        gate-level subcircuit of the filter decks at each code.
+   * - DR34
+     - The top level joined ``notch_ctrl`` in reversed bit order: code 1
+       set bank lines of no code, fp 71 kHz.
+     - high
+     - The instance line follows the synthesised port order.
+     - ``top_bank_lines`` (``ctrl_top``); the decks join the shipped line.
 
 The bank fault of DR32 is aimed at a short bench. The planted
 ``tests/faults/bank_half_swap.patch`` fails the row ``bank1_gain_code3``

@@ -655,7 +655,7 @@ proc datasheet::document {settings config rows report pending readme} {
 
     # fsel codes
     append text "## Programmable pole frequency\n\n"
-    append text "The two-bit input `fsel` selects one of four switching frequencies of the\n"
+    append text "The two-bit code on the pins `fsel1` and `fsel0` selects one of four switching frequencies of the\n"
     append text "buck converter. The clock must be five times that frequency, so the notch\n"
     append text "sits on the ripple at fs/5, and the banked C1, C2 and CF3 hold the pole at\n"
     append text "100 kHz with Qp = 30. The DC gain is one at every code, so Hp rises with fs\n"
@@ -665,7 +665,7 @@ proc datasheet::document {settings config rows report pending readme} {
     append text "fitted by `benches/filter_post.tcl`. The design Hp comes from\n"
     append text "`doc/refine_codes_run.txt`, and every code at every corner and mismatch\n"
     append text "sample is recorded in \[doc/modes.rst\](modes.rst).\n\n"
-    append text [markdown_table {fsel {fsw (kHz)} {fs (MHz)} {fp (kHz)} Qp {fz (kHz)} {Hp (dB)} {Hp, design (dB)} {notch (dB)} {supply (µA)}} \
+    append text [markdown_table {{`fsel1` `fsel0`} {fsw (kHz)} {fs (MHz)} {fp (kHz)} Qp {fz (kHz)} {Hp (dB)} {Hp, design (dB)} {notch (dB)} {supply (µA)}} \
                      [code_table [dict get $settings signoff] [dict get $settings refinement]]]
     append text "\n\n!\[Magnitude response at every fsel code\]([dict get $plots response_codes])\n\n"
     append text "*$run, `filter` bench at each code at tt. Each curve is the z-domain\n"

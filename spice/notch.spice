@@ -8,8 +8,11 @@
 * control, buffered onto the clock generator, the reset switches and the pin
 * The x2 buffers drive the reset switches of both integrators (28 um of NMOS
 * gate on rst, 30 um of PMOS gate on rstb).
-xctrl clk en ovl_p ovl_n fsel0 fsel1 run_q rst_q rstb_q ready_q
-+ bank0_q bank1_q bank2_q bank0n_q bank1n_q bank2n_q vdd vss notch_ctrl
+* The nets follow the ports of the synthesised netlist in their order,
+* each vector most significant bit first (scripts/v2spice.tcl): fsel[1],
+* fsel[0], bank[2:0], bank_n[2:0].
+xctrl clk en ovl_p ovl_n fsel1 fsel0 run_q rst_q rstb_q ready_q
++ bank2_q bank1_q bank0_q bank2n_q bank1n_q bank0n_q vdd vss notch_ctrl
 xbrun run run_q vdd vss sg13g2_buf_2
 xbrst rst rst_q vdd vss sg13g2_buf_2
 xbrstb rstb rstb_q vdd vss sg13g2_buf_2

@@ -67,6 +67,7 @@ their banks, so it did not measure the stretch row `dr`.
 | HD3, 20 kHz at 0.8 Vpp out (transistors) | HD3 −73.8 dBc and HD5 (at fp) −58.9 dBc, against the model's −92.9 dBc and −79.8 dBc; the excess comes from the transmission gates ([doc/hd3.rst](doc/hd3.rst)) | | `make hd3` at 27dcefd, tt, code 1, both integrators extracted, outside CI |
 | Qp, model against transistors | 0.33 / 0.37 / 0.52 % above the transistors' on both extracted integrators, with every extracted coupling and the floating plates solved | at most 3 % | `model_match` (tt / slow_cold / fast_hot) |
 | model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` |
+| bank lines at the integrators, top level on the synthesised logic | 0 lines off the thermometer at each of the four codes | 0 (project row `top_bank_lines`) | `ctrl_top`, tt, the logic on the kit's transistor cells |
 | control logic with `fsel` | 0 failed checks (36,339 on each of the RTL, the synthesised and the routed netlist, traces equal), 0 unknown outputs in 1469 samples of the reset test | 0, 0 | `signoff sim signoff/notch.toml logic`, not yet in a clean-clone run |
 | routed control logic with `fsel`, 5 % derate | setup slack 398.03 ns (slow) and 398.85 ns (fast), hold slack 0.358 ns (slow) and 0.094 ns (fast), 0 routing violations, 197 cells | at least 0 ns, 0 violations | `signoff sim signoff/notch.toml flow`, not yet in a clean-clone run |
 | overload of 0.1 Vpp at fp | recovers 230.6 µs after the burst at tt through one restart by `ovdet` (without it, a limit cycle that only a low `en` ends) | recovery (DR1) | `make overload` (outside CI, design notes; run with integrator 2 extracted and integrator 1 from its schematic) |
@@ -100,7 +101,7 @@ banked, each as a base and three increments of whole and fractional cells
 code's figures at tt on both extracted integrators, from the `filter` deck
 at that code's clock, in the clean-clone `.ci/run` at commit 7848586:
 
-| `fsel` | fsw | fs | fp | Qp | fz | Hp (design) | fs/5 below the peak | supply |
+| `fsel1` `fsel0` | fsw | fs | fp | Qp | fz | Hp (design) | fs/5 below the peak | supply |
 |---|---|---|---|---|---|---|---|---|
 | 00 | 200 kHz | 1.0 MHz | 99.91 kHz | 30.51 | 199.8 kHz | 27.16 dB (27.03 dB) | 86.0 dB | 400.5 µA |
 | 01 | 250 kHz | 1.25 MHz | 99.81 kHz | 30.21 | 250.0 kHz | 28.07 dB (28.02 dB) | 84.3 dB | 401.5 µA |
@@ -128,6 +129,19 @@ reset switches and the `ready` pin. An unknown logic output stops the deck
 with an error, and each deck prints the periods from `run` to the release of
 the integrators (`ready_periods` too in `tone`), which rows of the project
 hold at every corner. `filter_half` drives clk with 5 ns edges.
+
+The top level joins `notch_ctrl` by position, in the port order of the
+synthesised subcircuit (`scripts/v2spice.tcl`: each vector most
+significant bit first, so `fsel1 fsel0` and the bank lines from `bank2`
+down). The gate-level subcircuit of the decks takes those ports name for
+name and in their order (`tests/ctrl_ports.test`), so the decks join the
+top level's instance line as it is written. The `ctrl_top` bench
+([benches/ctrl_top.tcl](benches/ctrl_top.tcl)) writes its deck from
+`spice/notch.spice` as it stands (the `notch_ctrl` instance, the kit cells
+and the resistors and capacitors on the way to the integrators' bank
+pins), joins it to the synthesised netlist on the kit's transistor cells,
+raises `en` once at each code and reads every integrator's bank pins
+against the thermometer below (row `top_bank_lines`, at tt).
 
 The `logic` bench runs the testbench of `notch_ctrl`
 ([benches/logic/notch_ctrl_tb.sv](benches/logic/notch_ctrl_tb.sv): start-up,
@@ -182,7 +196,7 @@ fsel code over OTA gains of 40 dB to 80 dB, sets the model beside
 | `iref` | input | 10 µA into the pin | reference current |
 | `clk` | input | CMOS, 1.25 MHz (1.0 MHz to 2.0 MHz with `fsel`), duty 45 % to 55 % | p2 is the high half of clk, p1 the low half |
 | `en` | input | CMOS, asynchronous | low clears the logic at once, holds both integrators in reset and forces every phase low; keep it low until vdd and clk are up, and across any change of the switching frequency |
-| `fsel[1:0]` | input | CMOS, static | code 0 to 3 for a clock of 1.0, 1.25, 1.5625 or 2.0 MHz (code 1 is the specified mode); set it at least two rising edges of clk before `en` rises |
+| `fsel1`, `fsel0` | input | CMOS, static | bits 1 and 0 of the code (`fsel[1]` and `fsel[0]` of `notch_ctrl`): code 0 to 3 for a clock of 1.0, 1.25, 1.5625 or 2.0 MHz (code 1, `fsel1` low and `fsel0` high, is the specified mode); set them at least two rising edges of clk before `en` rises |
 | `inp`, `inn` | input | common mode near vdd/2 | at fp up to 35.6, 31.8, 29.7 or 28.5 mVpp at codes 0 to 3 for 0.8 Vpp out (the specified mode is rated at 30 mVpp), 0.77 Vpp at 20 kHz, plus 0.4 Vpp of ripple at fs/5 |
 | `outp`, `outn` | output | common mode vocm, 0.8 Vpp differential | valid at the end of p2: sample on the falling edge of clk; 1 pF each |
 | `ready` | output | CMOS | changes at the falling edge of clk; marks the sample at each falling edge from 410.5, 512.5, 640.5 or 819.5 periods after the release (codes 0 to 3); falls at the falling edge that samples an overload |
