@@ -33,11 +33,15 @@ other block comes from its schematic; the view column of
 [doc/datasheet.md](doc/datasheet.md) names the view of each row. The model
 rows come from the real-number model, whose OTA curve comes from the
 schematic at each corner. Unless the run column names another, each figure
-comes from the clean-clone `.ci/run` at commit 7848586, where `signoff run`
-gave SIGNOFF PASS for `signoff/notch.toml` (74 of 74 items, 4 of 4 faults),
-`signoff/integ1.toml` and `signoff/integ2.toml`. The run at 5a9765d gave the
-same figures, except that its noise fixtures still had the arrays without
-their banks, so it did not measure the stretch row `dr`.
+comes from the clean-clone `.ci/run` at commit 1ba39b4, where `signoff run`
+gave SIGNOFF PASS for `signoff/notch.toml` (75 of 75 items, 5 of 5 faults),
+`signoff/integ1.toml` and `signoff/integ2.toml`. That clone had no
+`../shared/lock` beside it, so its lock check had nothing to compare;
+`signoff lock` in the project gave LOCK PASS. The run at 7848586 gave the
+same figures, through a gate-level wrapper that mapped its ports to the
+logic's bits by name; the run at 5a9765d gave them too, except that its
+noise fixtures still had the arrays without their banks, so it did not
+measure the stretch row `dr`.
 
 | figure | value | limit | run |
 |---|---|---|---|
@@ -68,8 +72,8 @@ their banks, so it did not measure the stretch row `dr`.
 | Qp, model against transistors | 0.33 / 0.37 / 0.52 % above the transistors' on both extracted integrators, with every extracted coupling and the floating plates solved | at most 3 % | `model_match` (tt / slow_cold / fast_hot) |
 | model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` |
 | bank lines at the integrators, top level on the synthesised logic | 0 lines off the thermometer at each of the four codes | 0 (project row `top_bank_lines`) | `ctrl_top`, tt, the logic on the kit's transistor cells |
-| control logic with `fsel` | 0 failed checks (36,339 on each of the RTL, the synthesised and the routed netlist, traces equal), 0 unknown outputs in 1469 samples of the reset test | 0, 0 | `signoff sim signoff/notch.toml logic`, not yet in a clean-clone run |
-| routed control logic with `fsel`, 5 % derate | setup slack 398.03 ns (slow) and 398.85 ns (fast), hold slack 0.358 ns (slow) and 0.094 ns (fast), 0 routing violations, 197 cells | at least 0 ns, 0 violations | `signoff sim signoff/notch.toml flow`, not yet in a clean-clone run |
+| control logic with `fsel` | 0 failed checks (36,339 on each of the RTL, the synthesised and the routed netlist, traces equal), 0 unknown outputs in 1469 samples of the reset test | 0, 0 | `logic` |
+| routed control logic with `fsel`, 5 % derate | setup slack 398.03 ns (slow) and 398.85 ns (fast), hold slack 0.358 ns (slow) and 0.094 ns (fast), 0 routing violations, 197 cells | at least 0 ns, 0 violations | `flow` |
 | overload of 0.1 Vpp at fp | recovers 230.6 µs after the burst at tt through one restart by `ovdet` (without it, a limit cycle that only a low `en` ends) | recovery (DR1) | `make overload` (outside CI, design notes; run with integrator 2 extracted and integrator 1 from its schematic) |
 | overload detector trip, differential | 0.657 V (slow_cold) to 0.749 V (fast_hot), 0.663 V to 0.737 V over 8 mismatch samples | 0.5 V to 0.95 V (project rows) | `ovdet`, schematic |
 
@@ -99,7 +103,7 @@ banked, each as a base and three increments of whole and fractional cells
 ([doc/integrators.rst](doc/integrators.rst)), and the bank lines come from
 `notch_ctrl`. The DC gain is one at every code, so Hp rises with fs. Each
 code's figures at tt on both extracted integrators, from the `filter` deck
-at that code's clock, in the clean-clone `.ci/run` at commit 7848586:
+at that code's clock, in the clean-clone `.ci/run` at commit 1ba39b4:
 
 | `fsel1` `fsel0` | fsw | fs | fp | Qp | fz | Hp (design) | fs/5 below the peak | supply |
 |---|---|---|---|---|---|---|---|---|
@@ -308,10 +312,17 @@ coupling capacitors against 625 and 455.
 | 2c9d416: KLU in the whole-filter decks, the project's whole-filter rows first | 1556 s (25.9 min) | 9,988 s |
 | 5a9765d: banked integrators, four fsel codes, `release_code3`, `bank1` | 3187 s (53.1 min) | 19,553 s |
 | 7848586: the same decks, the noise fixtures banked, one HD3 run beside it | 2882 s (48.0 min) | 17,500 s |
+| 1ba39b4: the same decks, `ctrl_top` and its planted fault | 3333 s (55.6 min) | 22,241 s |
 
-The runs at 5a9765d and 7848586 are beyond the aim of 30 minutes and the
-bound of 12,000 s of CPU time, inside CI's limit of 120 minutes; it is listed in
-`signoff/pending`. The filter at the three new codes and `release_code3`
+The runs at 5a9765d, 7848586 and 1ba39b4 are beyond the aim of 30 minutes
+and the bound of 12,000 s of CPU time, inside CI's limit of 120 minutes; it
+is listed in `signoff/pending`. At 1ba39b4 the `ctrl_top` bench took 244 s
+(32.5 periods of 50 ns at a 0.2 ns largest step, 7.5 s a period, the logic
+on the kit's transistor cells), and its planted fault runs it once more
+after the rows, so the faults took 268 s of wall time against 69 s at
+5a9765d. The whole-filter decks of that run took about as long a period as
+in the table above (`filter` at tt 453 s, 2.43 s a period, from the times
+of its run files). The filter at the three new codes and `release_code3`
 took 1622 s of it, and the rest is the cost of the banked cells in the decks
 that were there before. By arithmetic, not a run, that CPU time on a
 two-core machine would take about 163 minutes, beyond CI's limit of 120
