@@ -68,7 +68,7 @@ measure the stretch row `dr`.
 | crossings | every row met at five crossings, fit residual 0.03 % to 0.79 % | | `make crossings` ([doc/crossings.rst](doc/crossings.rst)), on the cells before the banks |
 | code 3 at 45 % duty, slow_hot_low | fp 99.62 kHz, Qp 30.08, notch 90.2 dB, fit residual 0.041 % | the code 3 rows | `make crossings-code3` |
 | HD3, 20 kHz at 0.8 Vpp out (model) | −92.9 dBc (tt), −97.1 dBc (slow_cold), −90.8 dBc (fast_hot) | at most −60 dBc | `model`, with each corner's OTA curve from the schematic |
-| HD3, 20 kHz at 0.8 Vpp out (transistors) | HD3 −73.8 dBc and HD5 (at fp) −58.9 dBc, against the model's −92.9 dBc and −79.8 dBc; the excess comes from the transmission gates ([doc/hd3.rst](doc/hd3.rst)) | | `make hd3` at 27dcefd, tt, code 1, both integrators extracted, outside CI |
+| HD3, 20 kHz at 0.8 Vpp out (transistors) | HD3 −73.8 dBc and HD5 (at fp) −58.9 dBc, against the model's −92.9 dBc and −79.8 dBc; the excess comes from the transmission gates ([doc/hd3.rst](doc/hd3.rst)) | | `make hd3` at 1ba39b4, tt, code 1, both integrators extracted, outside CI |
 | Qp, model against transistors | 0.33 / 0.37 / 0.52 % above the transistors' on both extracted integrators, with every extracted coupling and the floating plates solved | at most 3 % | `model_match` (tt / slow_cold / fast_hot) |
 | model against the ideal biquad | fp 3.2e−7 %, Qp 1.1e−9 %, Qp error falls 111-fold from A = 100 to 1000 | 0.1 %, 0.1 %, at least 30-fold | `model_ideal` |
 | bank lines at the integrators, top level on the synthesised logic | 0 lines off the thermometer at each of the four codes | 0 (project row `top_bank_lines`) | `ctrl_top`, tt, the logic on the kit's transistor cells |
@@ -85,7 +85,7 @@ runs) and, with every block from its schematic, in
 [doc/layout.rst](doc/layout.rst).
 
 At tt against the banked schematics (`signoff sim signoff/notch.toml filter
---corner tt --schematic`), the extracted integrators move fz up by 0.54 %
+--corner tt --schematic` at 1ba39b4), the extracted integrators move fz up by 0.54 %
 (248.64 kHz to 249.98 kHz), Qp up by 0.40 % (30.095 to 30.215) and fp down
 by 0.05 % (99.866 kHz to 99.813 kHz). The first banked layout had moved Qp
 down by 3.6 %, through wiring couplings into CF3's floating bottom plates
