@@ -38,42 +38,6 @@ namespace eval ctrl_top {
     variable tmax 0.2e-9
 }
 
-# Lines of a SPICE text with continuations joined and comments dropped
-proc ctrl_top::statements {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
-        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
-            if {[llength $lines] == 0} {
-                modelbench::fail "a continuation line opens the text"
-            }
-            lset lines end "[lindex $lines end] [string trim $rest]"
-        } else {
-            lappend lines [string trim $line]
-        }
-    }
-    return $lines
-}
-
-# Port lists of every subcircuit, and the body of each
-proc ctrl_top::subcircuits {lines} {
-    set ports {}
-    set bodies {}
-    set name ""
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> subckt pins]} {
-            set name [string tolower $subckt]
-            dict set ports $name [regexp -all -inline {\S+} $pins]
-            dict set bodies $name {}
-        } elseif {[regexp -nocase {^\.ends\y} $line]} {
-            set name ""
-        } elseif {$name ne ""} {
-            dict lappend bodies $name $line
-        }
-    }
-    list $ports $bodies
-}
-
 # Net that an instance joins to a named port of its subcircuit
 proc ctrl_top::net_of {element ports port} {
     set index [lsearch -exact $ports $port]
@@ -122,12 +86,12 @@ fit::main {
 
     # the top level, its subcircuits and the synthesised logic
     set top [file join $root spice notch.spice]
-    lassign [ctrl_top::subcircuits [ctrl_top::statements [modelbench::flatten $top]]] ports bodies
+    lassign [modelbench::subcircuit_texts [modelbench::statements [modelbench::flatten $top]]] ports bodies
     if {![dict exists $ports notch]} {
         modelbench::fail "$top defines no subcircuit notch"
     }
     set synth [file join $root build synth notch_ctrl.spice]
-    lassign [ctrl_top::subcircuits [ctrl_top::statements [modelbench::slurp $synth]]] logic_ports -
+    lassign [modelbench::subcircuit_texts [modelbench::statements [modelbench::slurp $synth]]] logic_ports -
     if {![dict exists $logic_ports notch_ctrl]} {
         modelbench::fail "$synth defines no subcircuit notch_ctrl; run make synth"
     }
@@ -246,8 +210,7 @@ fit::main {
     set t0 [expr {$tclkon + 2.5 * $tclk}]
     set tstop [expr {$t0 + 4 * $w}]
     set en_points [list 0 0]
-    set fsel0_points [list 0 0]
-    set fsel1_points [list 0 0]
+    set fsel_points {0 {0 0} 1 {0 0}}
     set reads_at {}
     foreach code {0 1 2 3} {
         set start [expr {$t0 + $code * $w}]
@@ -255,9 +218,10 @@ fit::main {
         set down [expr {$start + $ctrl_top::en_down * $tclk}]
         lappend en_points $up 0 [expr {$up + 2e-9}] {{vdd}} $down {{vdd}} [expr {$down + 2e-9}] 0
         foreach bit {0 1} {
-            set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-            set previous [expr {$code == 0 ? 0 : ((($code - 1) >> $bit) & 1 ? "{vdd}" : 0)}]
-            lappend fsel${bit}_points $start $previous [expr {$start + 2e-9}] $level
+            set points [dict get $fsel_points $bit]
+            lappend points $start [lindex $points end] [expr {$start + 2e-9}] \
+                [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+            dict set fsel_points $bit $points
         }
         lappend reads_at $code [expr {$start + $ctrl_top::read_at * $tclk}]
     }
@@ -293,8 +257,8 @@ fit::main {
         "rclk clks clk 100" \
         "ven ens 0 pwl([join $en_points { }])" \
         "ren ens en 100" \
-        "vfsel0 fsel0 0 pwl([join $fsel0_points { }])" \
-        "vfsel1 fsel1 0 pwl([join $fsel1_points { }])" \
+        "vfsel0 fsel0 0 pwl([join [dict get $fsel_points 0] { }])" \
+        "vfsel1 fsel1 0 pwl([join [dict get $fsel_points 1] { }])" \
         "* the overload detector's outputs, which the deck leaves out" \
         "vovl_p $ovl_p 0 0" \
         "vovl_n $ovl_n 0 0" \
@@ -313,7 +277,10 @@ fit::main {
     set text [modelbench::ngspice $folder $deck [file join $folder ctrl_top.log]]
 
     # each line against the thermometer
-    set vdd [expr {[info exists ::env(SIGNOFF_VDD)] && $::env(SIGNOFF_VDD) ne "" ? $::env(SIGNOFF_VDD) : 1.2}]
+    if {![info exists ::env(SIGNOFF_VDD)] || ![string is double -strict $::env(SIGNOFF_VDD)]} {
+        modelbench::fail "SIGNOFF_VDD is not set to the corner's supply"
+    }
+    set vdd $::env(SIGNOFF_VDD)
     set errors 0
     set figures {}
     foreach {code -} $reads_at {

@@ -1,4 +1,4 @@
-# Shared steps of the model benches
+# Shared steps of the command benches (the model benches and ctrl_top)
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] modelparams.tcl]
@@ -306,6 +306,44 @@ proc modelbench::flatten {path {depth 0}} {
         }
     }
     join $lines \n
+}
+
+# Statements of a SPICE text: continuation lines joined, comments and
+# blank lines dropped
+proc modelbench::statements {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
+        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            if {[llength $lines] == 0} {
+                fail "a continuation line opens the text"
+            }
+            lset lines end "[lindex $lines end] [string trim $rest]"
+        } else {
+            lappend lines [string trim $line]
+        }
+    }
+    return $lines
+}
+
+# Port list and body of every subcircuit among the statements, as two
+# dictionaries keyed by the subcircuit's name in lower case
+proc modelbench::subcircuit_texts {statements} {
+    set ports {}
+    set bodies {}
+    set name ""
+    foreach line $statements {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> subckt pins]} {
+            set name [string tolower $subckt]
+            dict set ports $name [regexp -all -inline {\S+} $pins]
+            dict set bodies $name {}
+        } elseif {[regexp -nocase {^\.ends\y} $line]} {
+            set name ""
+        } elseif {$name ne ""} {
+            dict lappend bodies $name $line
+        }
+    }
+    list $ports $bodies
 }
 
 # Names of the subcircuits in a netlist

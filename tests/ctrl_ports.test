@@ -9,22 +9,15 @@ namespace import ::tcltest::*
 configure -verbose {pass error} {*}$argv
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts modelbench.tcl]
 
-# port list of one subcircuit, continuation lines joined
+# port list of one subcircuit, through the reader of the ctrl_top bench
 proc ports {path cell} {
-    if {![file readable $path]} {
-        error "no netlist at $path"
+    lassign [modelbench::subcircuit_texts [modelbench::statements [modelbench::slurp $path]]] lists -
+    if {![dict exists $lists $cell]} {
+        error "no subcircuit $cell in $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "no subcircuit $cell in $path"
+    dict get $lists $cell
 }
 
 test gate_level_ports {the gate-level notch_ctrl has the synthesised ports in their order} -body {
@@ -46,6 +39,16 @@ test synthesised_bits {the synthesised ports name each bit of fsel, bank and ban
 
 test missing_netlist {a missing netlist is an error, not an empty port list} -body {
     ports [file join $root build synth no_such_netlist.spice] notch_ctrl
-} -returnCodes error -match glob -result {no netlist at *}
+} -returnCodes error -match glob -result {*no_such_netlist.spice is missing}
+
+test reader_joins_lines {the reader joins continuation lines and drops comments and other subcircuits' lines} -body {
+    set text ".subckt a p q\n* a comment\n+ r\nx1 p q\n+ r b\n.ends a\n.subckt b s\n.ends\n"
+    lassign [modelbench::subcircuit_texts [modelbench::statements $text]] lists bodies
+    list [dict get $lists a] [dict get $bodies a] [dict get $lists b] [dict get $bodies b]
+} -result {{p q r} {{x1 p q r b}} s {}}
+
+test reader_leading_continuation {a continuation line with no statement before it is an error} -body {
+    modelbench::statements "+ p q\n"
+} -returnCodes error -result {a continuation line opens the text}
 
 cleanupTests
