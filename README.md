@@ -33,11 +33,10 @@ other block comes from its schematic; the view column of
 [doc/datasheet.md](doc/datasheet.md) names the view of each row. The model
 rows come from the real-number model, whose OTA curve comes from the
 schematic at each corner. Unless the run column names another, each figure
-comes from the clean-clone `.ci/run` at commit 1ba39b4, where `signoff run`
-gave SIGNOFF PASS for `signoff/notch.toml` (75 of 75 items, 5 of 5 faults),
-`signoff/integ1.toml` and `signoff/integ2.toml`. That clone had no
-`../shared/lock` beside it, so its lock check had nothing to compare;
-`signoff lock` in the project gave LOCK PASS. The run at 7848586 gave the
+comes from the clean-clone `.ci/run` at commit 92005f8, where `signoff run`
+gave SIGNOFF PASS for `signoff/notch.toml` (75 of 75 items, 5 of 5 faults,
+the lock compared), `signoff/integ1.toml` and `signoff/integ2.toml`. The
+run at 1ba39b4 gave the same figures. The run at 7848586 gave the
 same figures, through a gate-level wrapper that mapped its ports to the
 logic's bits by name; the run at 5a9765d gave them too, except that its
 noise fixtures still had the arrays without their banks, so it did not
@@ -103,7 +102,7 @@ banked, each as a base and three increments of whole and fractional cells
 ([doc/integrators.rst](doc/integrators.rst)), and the bank lines come from
 `notch_ctrl`. The DC gain is one at every code, so Hp rises with fs. Each
 code's figures at tt on both extracted integrators, from the `filter` deck
-at that code's clock, in the clean-clone `.ci/run` at commit 1ba39b4:
+at that code's clock, in the clean-clone `.ci/run` at commit 92005f8:
 
 | `fsel1` `fsel0` | fsw | fs | fp | Qp | fz | Hp (design) | fs/5 below the peak | supply |
 |---|---|---|---|---|---|---|---|---|
@@ -313,8 +312,9 @@ coupling capacitors against 625 and 455.
 | 5a9765d: banked integrators, four fsel codes, `release_code3`, `bank1` | 3187 s (53.1 min) | 19,553 s |
 | 7848586: the same decks, the noise fixtures banked, one HD3 run beside it | 2882 s (48.0 min) | 17,500 s |
 | 1ba39b4: the same decks, `ctrl_top` and its planted fault | 3333 s (55.6 min) | 22,241 s |
+| 92005f8: the same decks | 3578 s (59.6 min) | 23,944 s |
 
-The runs at 5a9765d, 7848586 and 1ba39b4 are beyond the aim of 30 minutes
+The runs at 5a9765d, 7848586, 1ba39b4 and 92005f8 are beyond the aim of 30 minutes
 and the bound of 12,000 s of CPU time, inside CI's limit of 120 minutes; it
 is listed in `signoff/pending`. At 1ba39b4 the `ctrl_top` bench took 244 s
 (32.5 periods of 50 ns at a 0.2 ns largest step, 7.5 s a period, the logic
